@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of the receiver was reviewed before any circuit was drawn. Each
+reviewer worked concrete cases by hand through the plan and reported only
+faults with a failing case. The table keeps each case, its fix and the bench or
+row of ``signoff/sawrx.toml`` that shows the fix.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The buffer was LSO OR PD, so OUT sat at VDD in power-down and at the
+       start of every wake-up with IN low.
+     - high
+     - The last gate of ``sawrx_outbuf`` is a NOR of PD and the inverted data.
+       PRE is held low, CSO high and LSO low in power-down, the levels that
+       mean OUT low.
+     - rows pd_out_low and wake_glitch (benches pdcurrent and wake)
+   * - R2
+     - Overdrives scale as 1/(mu R) in a constant-gm bias, so the pair and tail
+       ran out of headroom at VDDIO 3.0 V, VREF 1.25 V, IN high, at slow and
+       fast 105 C.
+     - high
+     - The pair is sized for an effective overdrive of about 0.12 V at slow and
+       cold. The gm bench reads tail current and gm over VDDIO 3.0 to 3.6 V,
+       VREF 0.8 to 1.25 V and IN at VREF and VREF +/- 200 mV, at -40 and 105 C
+       at every corner.
+     - rows input_range and gm_supply (bench gm)
+   * - R3
+     - PRE rested near a rail and travelled about 1 V to the CS trip, 0.8 ns at
+       slow, which put the delay at 1.57 ns.
+     - high
+     - A clamp referenced to the mirror's diode node bounds PRE to a window
+       around its balanced level.
+     - row tpd (bench tpd, rise and fall printed apart)
+   * - R4
+     - CSO rose on the load current alone and fell on up to 20 times that, and
+       the shifter tripped near 1 V of a 3 V swing, which gave 190 to 490 ps
+       of skew at slow.
+     - high
+     - The CS driver is current-limited to about twice the load current, and
+       CSO is clamped high by two stacked hv NMOS diodes at about twice the
+       shifter's trip voltage.
+     - rows dcd and dcd_800 (benches dcd and dcd800)
+   * - R5
+     - CSO edges pulled the cascoded load out of saturation and kicked BP and
+       BPC, which the preamp tail shares.
+     - medium
+     - The CS load has its own diode fed from BN and decoupled locally.
+     - rows dcd and function (benches dcd and func)
+   * - R6
+     - Nodes between two off devices were held only by leakage, so the
+       power-down state depended on history by about 200 mV.
+     - high
+     - Each such node has its own power-down switch. The pdcurrent bench
+       compares the receiver's own nets across histories.
+     - row pd_no_float (bench pdcurrent)
+   * - R7
+     - With the kit level-up's proportions the PD level-up could not flip at
+       ss, -40 C, VDD 1.08 V, VDDIO 3.6 V.
+     - high
+     - Pull-downs at least twice the pull-ups at that split. The wake and
+       power-down rows run at VDDIO 3.0 and 3.6 V at every corner.
+     - rows wake, first_edge, pd_current and pd_no_float
+   * - R8
+     - With VDDIO up and VDD at 0 both latch nodes could sit high, leaving a
+       standing current in a state that is neither power-down nor operation.
+     - medium
+     - PDH and PDHB come from one latch node, and a weak always-on pull makes
+       power-down the state without VDD. pdcurrent has a VDDIO-first history.
+     - rows pd_current and pd_no_float
+   * - R9
+     - The power-down current counted the pads, buffers and a running clock,
+       and 10 um of lv width alone took 0.41 uA at fast, 105 C.
+     - medium
+     - Fixtures have their own supplies. At most 7 um of lv width on leakage
+       paths, or stacked devices.
+     - row pd_current
+   * - R10
+     - At slow, 20 uA branches slewed 0.5 pF of bias line in 49 ns and
+       settled in 27 to 49 ns more, 81 to 103 ns of wake-up.
+     - medium
+     - 40 uA per branch, at most 0.3 pF on BP and on BN, and a start-up kick
+       well above the operating current.
+     - row wake (bench wake)
+   * - R11
+     - The run time was about 7 times low.
+     - medium
+     - Offset from DC sweeps, pads only in the signal benches, a bounded step
+       on the slow ramp, and a measured table of runs in the README.
+     - CI run time, bench table in the README

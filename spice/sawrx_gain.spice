@@ -1,0 +1,34 @@
+.subckt sawrx_gain PRE CSO BN PDH PDHB VDDIO VSS
+
+* DRIVER AND CURRENT LIMIT
+xdriver CSO PRE limit VSS sg13_hv_nmos w=11.5u l=0.5u ng=2 $ carries I_L at the balanced PRE level
+xlimit limit BN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=16 $ eight bias units, about 2 I_L
+
+* LOAD
+xleg load_gate BN VSS VSS sg13_hv_nmos w=5u l=0.5u $ half bias unit, 30 uA without a cascode
+xloaddio load_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ local diode
+xload CSO load_gate VDDIO VDDIO sg13_hv_pmos w=24u l=0.5u ng=6 $ six diodes, I_L 180 uA
+xdecap load_gate VDDIO cap_cmim w=10u l=10u $ 150 fF against the CSO kick through the load
+
+* HIGH CLAMP
+* The switch sits at the foot of the stack, where its capacitance stays off CSO.
+xclamp1 CSO CSO clamp_mid VSS sg13_hv_nmos w=14u l=0.5u ng=2 $ one VGS at I_L
+xclamp2 clamp_mid clamp_mid clamp_foot VSS sg13_hv_nmos w=14u l=0.5u ng=2 $ one VGS at I_L
+xclampon clamp_foot PDHB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ opens the stack in power-down
+
+* POWER-DOWN
+* The stack nodes go to VDDIO, so no clamp device has a voltage across it.
+xoff_cso CSO PDHB VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ holds CSO high against the shifter load
+xoff_load load_gate PDHB VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u $ holds an idle node
+xoff_limit limit PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ holds an idle node
+xoff_mid clamp_mid PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
+xoff_foot clamp_foot PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
+
+* WIRING
+xc_limit limit VSS cparasitic c=3f
+xc_load load_gate VSS cparasitic c=3f
+xc_cso CSO VSS cparasitic c=4f
+xc_mid clamp_mid VSS cparasitic c=2f
+xc_foot clamp_foot VSS cparasitic c=2f
+
+.ends
