@@ -31,10 +31,13 @@ First review
        ran out of headroom at VDDIO 3.0 V, VREF 1.25 V, IN high, at slow and
        fast 105 C.
      - high
-     - The pair is sized for an effective overdrive of about 0.12 V at slow and
-       cold. The gm bench reads tail current and gm over VDDIO 3.0 to 3.6 V,
-       VREF 0.8 to 1.25 V and IN at VREF and VREF +/- 200 mV, at -40 and 105 C
-       at every corner.
+     - The gm bench reads tail current and gm over VDDIO 3.0 to 3.6 V, VREF
+       0.8 to 1.25 V and IN at VREF and VREF +/- 200 mV, at -40 and 105 C at
+       every corner. The kit's hv PMOS threshold with the well on the source is
+       about 0.6 V at slow and cold, not the 0.95 V of the plan, so a pair of
+       8 fingers a side (effective overdrive 0.17 V there) keeps the tail
+       saturated with 0.10 V to spare. A pair sized for 0.12 V was slower
+       behind the pad resistor (see the design notes).
      - rows input_range and gm_supply (bench gm)
    * - R3
      - PRE rested near a rail and travelled about 1 V to the CS trip, 0.8 ns at
@@ -91,7 +94,8 @@ First review
        settled in 27 to 49 ns more, 81 to 103 ns of wake-up.
      - medium
      - 40 uA per branch, at most 0.3 pF on BP and on BN, and a start-up kick
-       well above the operating current.
+       well above the operating current. The gain stage's current limit has its
+       own diode, which took BN from 0.37 to 0.21 pF at tt.
      - row wake (bench wake)
    * - R11
      - The run time was about 7 times low.
@@ -99,3 +103,42 @@ First review
      - Offset from DC sweeps, pads only in the signal benches, a bounded step
        on the slow ramp, and a measured table of runs in the README.
      - CI run time, bench table in the README
+
+Second review
+-------------
+
+Two more cases were found by reading the plan and the specification. S1 held
+for the first start-up circuit. S2 held for the wording of the plan, but the
+skew that it predicts did not appear in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The start-up bench read the reference from a copy on BN. The injector
+       drives BN alone, and with BNC low the NMOS cascodes stay off, so BN can
+       charge with no current in the core. The copy then reads tens of uA
+       while the receiver is dead. The first start-up circuit showed exactly
+       this: a tail copy read 13 nA.
+     - high
+     - A second injector raises BNC, the start-up is released only by current
+       on the PMOS side, and the startup bench reads the reference from a
+       cascoded copy of the PMOS tail on BP and BPC.
+     - rows startup and startup_off (bench startup, 10 ns and 10 us ramps)
+   * - S2
+     - "200 mV swing" could be read as VREF +/- 100 mV, which is the easier
+       case for this pair and hides up to 7 % of a unit interval of distortion
+       at slow and cold.
+     - medium
+     - The dcd, dcd800 and func benches drive IN from VREF - 200 mV to
+       VREF + 200 mV (400 mV peak to peak). At slow, -40 C the dcd bench gave
+       1.12 % with +/- 100 mV and 1.10 % with +/- 200 mV at VREF 0.8 V
+       (schematic), so this pair's common source does not add the predicted
+       skew.
+     - rows dcd, dcd_800 and function

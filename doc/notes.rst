@@ -93,3 +93,21 @@ Level shifter and output buffer
   dropped.
 - The node between the two PMOS of the output NOR floated in power-down. An
   lv NMOS on PD pulls it to VSS.
+
+Receiver
+--------
+
+- BN carried 0.37 pF at tt against a budget of 0.3 pF, most of it the gate of
+  the gain stage's current limit (80 um). The limit now has its own diode,
+  fed by a copy of the load diode's current, so its gate is off BN and its
+  current follows the load current. BN fell to 0.21 pF and BP to 0.29 pF
+  (line capacitance read from an AC source forced on the line at its
+  operating voltage, schematic, tt). The worst delay moved from 1.470 to
+  1.466 ns, and the 800 Mb/s distortion at tt rose from 1.7 to 2.5 % of a
+  unit interval, because the limit's own gate now takes the driver's kick.
+- The kit's pad cells tie their resistor bodies and clamp wells to sub!,
+  which ngspice treats as a local node of each cell. The operating point
+  failed with a singular matrix until the benches declared sub! global and
+  tied it to ground.
+- With a 2 ps print step ngspice also limits its internal step to 2 ps. A
+  10 ps step gave the same delay within 1 ps and ran 3.4 times faster.

@@ -2,7 +2,12 @@
 
 * DRIVER AND CURRENT LIMIT
 xdriver CSO PRE limit VSS sg13_hv_nmos w=11.5u l=0.5u ng=2 $ carries I_L at the balanced PRE level
-xlimit limit BN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=16 $ eight bias units, about 2 I_L
+xlimit limit limit_gate VSS VSS sg13_hv_nmos w=80u l=0.5u ng=16 $ about 2 I_L, 10.7 times its diode
+
+* The limit has its own diode fed from the load's, so its 0.2 pF of gate stays
+* off BN and its current follows I_L.
+xlimcopy limit_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ copy of the load diode, 30 uA
+xlimdio limit_gate limit_gate VSS VSS sg13_hv_nmos w=7.5u l=0.5u $ sets the limit at about 320 uA
 
 * LOAD
 xleg load_gate BN VSS VSS sg13_hv_nmos w=5u l=0.5u $ half bias unit, 30 uA without a cascode
@@ -21,11 +26,13 @@ xclampon clamp_foot PDHB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ opens the stac
 xoff_cso CSO PDHB VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ holds CSO high against the shifter load
 xoff_load load_gate PDHB VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u $ holds an idle node
 xoff_limit limit PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ holds an idle node
+xoff_limgate limit_gate PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ holds an idle node
 xoff_mid clamp_mid PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
 xoff_foot clamp_foot PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
 
 * WIRING
 xc_limit limit VSS cparasitic c=3f
+xc_limgate limit_gate VSS cparasitic c=3f
 xc_load load_gate VSS cparasitic c=3f
 xc_cso CSO VSS cparasitic c=4f
 xc_mid clamp_mid VSS cparasitic c=2f
