@@ -38,7 +38,7 @@ def supply_currents(vectors, window):
     if not time:
         raise MeasureError("the record has no time vector")
     first = next(index for index, moment in enumerate(time) if moment >= time[-1] - window)
-    if first == len(time) - 1 or time[first] < time[0]:
+    if first >= len(time) - 1:
         raise MeasureError(f"the window of {window:.3g} s holds too few samples")
     totals = {}
     for name, values in vectors.items():
