@@ -1,9 +1,12 @@
 CONFIG := signoff/sawrx.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := sawrx_pair sawrx_bias
 BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power loopgain startup
 TYPICAL := $(addprefix sim-,$(BENCHES))
 
-.PHONY: all sim check test signoff stimulus $(TYPICAL)
+.PHONY: all sim check test signoff stimulus layout $(TYPICAL)
 
 all: check
 
@@ -22,13 +25,20 @@ stimulus: bench/prbs5.sp
 bench/prbs5.sp: sawrx_meas/prbs.py
 	$(PYTHON) -m sawrx_meas.prbs --pwl $@
 
+# LAYOUT
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/draw.py $(wildcard layout/*.py)
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/draw.py $* $@
+
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
