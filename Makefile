@@ -6,7 +6,7 @@ DRAWN := sawrx_pair sawrx_bias
 BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power loopgain startup
 TYPICAL := $(addprefix sim-,$(BENCHES))
 
-.PHONY: all sim check test signoff stimulus layout $(TYPICAL)
+.PHONY: all sim check test signoff stimulus layout rules picture $(TYPICAL)
 
 all: check
 
@@ -32,6 +32,31 @@ build/layout/%.gds: layout/draw.py $(wildcard layout/*.py)
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/draw.py $* $@
 
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+picture: $(addprefix doc/img/,$(addsuffix .png,$(DRAWN)))
+
+doc/img/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# SWEEPS OUTSIDE CI
+CROSSINGS := startup loopgain gm tpd wake pdcurrent
+SWEEP_CORES ?= 2
+SWEEP_OUT ?= build/sweeps
+
+.PHONY: crossings mismatch
+
+crossings: layout
+	@mkdir -p $(SWEEP_OUT)
+	signoff sim sweeps/crossings.toml $(CROSSINGS) --out $(SWEEP_OUT)/crossings -j $(SWEEP_CORES) > $(SWEEP_OUT)/crossings.txt; \
+		status=$$?; cat $(SWEEP_OUT)/crossings.txt; exit $$status
+
+mismatch: layout
+	@mkdir -p $(SWEEP_OUT)
+	signoff sim sweeps/mismatch.toml tpd dcd --out $(SWEEP_OUT)/mismatch -j $(SWEEP_CORES) > $(SWEEP_OUT)/mismatch.txt; \
+		status=$$?; cat $(SWEEP_OUT)/mismatch.txt; exit $$status
+
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
@@ -41,4 +66,4 @@ signoff: stimulus layout
 	@grep -v '^#' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test rules signoff

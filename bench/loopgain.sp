@@ -34,6 +34,7 @@ echo "copy current in uA: $&icopy_ua"
 if icopy_dc < 1e-6
   echo "error: the reference is not running at the operating point"
 else
+  * Read at 1 kHz only: at high frequency the copy's capacitances spoil the return ratio.
   ac lin 1 1k 1k
   let returned = real(i(vcopy))
   let gain = 1 - 1/returned

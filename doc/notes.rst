@@ -40,6 +40,9 @@ Bias and power-down level-up
   VDDIO and bound the step by the ramp.
 - The operating point of the loop-gain bench did not converge directly and
   fell back to a transient. Node sets on BP, BPC, BN and BNC alone fix it.
+- The kick bench stopped with 'timestep too small' exactly at its last time
+  point (110 ns, tt, schematic) when the step was left unbounded. A maximum
+  step of 0.2 ns lets it finish.
 
 Preamplifier and gain stage
 ---------------------------
@@ -111,3 +114,123 @@ Receiver
   tied it to ground.
 - With a 2 ps print step ngspice also limits its internal step to 2 ps. A
   10 ps step gave the same delay within 1 ps and ran 3.4 times faster.
+
+Input pair layout
+-----------------
+
+- The first drawing of sawrx_pair failed the kit's DRC with four M1.b errors
+  (space or notch under 0.18 um), one at each corner of the substrate ring
+  (signoff run of signoff/sawrx_pair.toml, drc only). Each side of the ring is
+  its own ptap1, and the PCell's Metal1 stops short of the piece's ends, so
+  the corners were left as notches. The ring now carries a continuous Metal1
+  band over the four pieces, and DRC gives zero errors.
+- Our own wide-metal check found no pair at all on the first drawing, although
+  the Metal2 column stripes (0.40 um wide) stand 0.48 um apart over 10 um. The
+  separation check ran shielded, and each wide line shielded itself through
+  its own copy in the full metal layer. With shielding off it reports 0.48 um
+  on Metal2 (M2.e, at least 0.24 um), and the known-answer tests of every rule
+  pass.
+- LVS matched at the first try, with the substrate ring unlabelled. signoff
+  gives the extracted substrate node (untied_substrate) a 1 mOhm path to
+  ground in the simulated netlist, so the ring needs no VSS port and the
+  schematic keeps its five ports.
+
+Bias layout
+-----------
+
+- The first drawing of sawrx_bias failed the kit's DRC with 13 pSD.b errors
+  (pSD space under 0.31 um) between neighbouring PMOS in one well, placed
+  0.6 um apart, because each PCell's pSD reaches 0.18 um past its active
+  (signoff run of signoff/sawrx_bias.toml, drc only). The devices are now
+  0.7 um apart.
+- The same run found two M1.d errors (Metal1 area under 0.09 um2) on the
+  leak devices, whose 0.3 um fingers leave a contact stripe of 0.16 by 0.3 um
+  and a via pad of exactly 0.09 um2. Every stripe now gets a pad of 0.32 by
+  0.32 um, also where it only joins two fingers. Spines and tracks that carry
+  a single via were lengthened for M4.d and M3.d (0.144 um2).
+- The first routing ran every track across the block to a column of spines
+  beyond the widest row, at 0.3 um spacing. It gave 548 fF of wiring in all,
+  82 fF on BP and 81 fF on BN (signoff extract, capacitance only), against
+  the 10 fF and 8 fF wire loads of the schematic. Each spine now runs over the
+  rows at the median of its stubs, the four bias lines keep a free track on
+  each side, the power-down switches of BP and BN sit beside the cascodes,
+  and the mirror rows are flipped so that the cascode drains of both sides
+  meet in one channel. The wiring fell to 276 fF, with 28 fF on BP, 17 fF on
+  BN, 16 fF on BPC and 14 fF on BNC.
+- Of the 28 fF on BP, 16 fF belong to the rows themselves (an extraction of
+  the rows alone), mostly the gates of the ten 10 um fingers of MP1 and MP2
+  to their wells and sources, about 1 fF a finger. The routing adds about
+  12 fF, so BP cannot get much lower in this floorplan.
+- The receiver's line capacitance at tt, read from an AC source forced on each
+  line at its operating voltage with the other blocks as schematics, fell
+  from 278 to 255 fF on BP and from 210 to 176 fF on BN when the extracted
+  bias replaced its schematic. The extracted devices carry pre_layout=0, so
+  they drop the models' own estimate of layout parasitics, and that estimate
+  is larger than what Magic finds.
+- The extracted bias runs 1.5 % below the schematic (39.42 against 40.03 uA
+  at tt, 29.55 against 30.00 uA at slow, 55.03 against 55.89 uA at fast,
+  startup bench). R is drawn as two series strips of 14.25 um, and each strip
+  adds two heads of 17.5 ohm to the 3.7 kohm body. The schematic with R
+  written as the same two strips gives 39.44 uA at tt, so the heads account
+  for all of it.
+
+Delay margin
+------------
+
+Every figure below is from the schematic at slow, 105 C, VREF 0.8 V, rising
+input edge unless named otherwise. The experiments ran on copies of the tpd
+deck that signoff wrote, with stage probes added, and each is named in
+brackets. They are working runs and are not kept in the project. The starting point
+already had the VREF filter, at 1.370 ns (base).
+
+- The pair kicked VREF by 43 mV for a +/-100 mV edge and by 88 to 94 mV for a
+  +/-200 mV edge at every corner (before_kick), through the gate charge of the
+  VREF side of the pair behind 500 ohm and the pad's resistor. The top level
+  now holds VREF on 4.8 pF of MIM capacitance behind a 10 kohm rppd. The gate
+  moves by about 4 mV for a +/-100 mV edge, the pin by 0.7 mV for a
+  +/-200 mV edge at tt (a1_kick) and by at most 1.0 mV over the three
+  corners, and the delay fell from 1.466 to 1.370 ns (a1_stages).
+- Narrowing the PRE window by raising the clamp replica currents four times
+  (rest 0.21 V from balance instead of 0.26 V) brought PRE to its balance
+  level 57 ps earlier but CSO to the trip 9 ps later, 1.389 ns (clamp4). The
+  CS driver needs PRE well past balance, and the stronger clamps stopped PRE
+  sooner. Reverted.
+- A shifter with twice the load current and twice the input device gave
+  1.393 ns (shift2). The larger input gate loaded CSO more than the faster X
+  node gained. Reverted.
+- A CS stage at 1.5 times the load current, with driver, limit and clamp
+  scaled, gave 1.405 ns (load9). The wider driver added gate and Miller
+  capacitance on PRE, and PRE crossed its balance level 44 ps later.
+  Reverted.
+- Wider clamp diodes for a lower CSO high level gave 1.379 ns rising and
+  1.395 ns falling (clamplow), since their gates load CSO. Reverted.
+- A five-unit tail with the mirror load widened to keep its density gave
+  1.267 ns on both edges (t5l125p), but it puts 0.03 pF more gate on BP,
+  which is at 0.29 pF of its 0.3 pF budget. Not taken.
+- A larger balance capacitor (25 by 25 um) left the delay unchanged within
+  10 ps (balcap). Not taken, because it would slow the balance node at
+  wake-up.
+- The limit device at twice its width (160 um, about 3.5 I_L) gave 1.224 ns
+  rising but 1.394 ns falling (lim2). The driver's source sat lower, so at
+  the balanced PRE level it carried more than I_L and the CS trip moved below
+  the balance level. With the driver narrowed from 11.5 to 9.5 um the edges
+  came to 1.280 and 1.289 ns (lim2d95). Kept.
+- The shifter's second inverter and the buffer's first inverter only restored
+  the polarity. LSO now carries the inverted data straight into the NOR, with
+  a first inverter of 1/1 um, and the delay came to 1.201 ns rising and
+  1.184 ns falling (short2b, then a2_tpd through signoff).
+
+Mismatch
+--------
+
+- With mismatch at slow the rising edge spreads by 79 to 92 ps of sigma, and
+  the worst of 20 samples reached 1.295 ns at 105 C and 8.36 % UI of DCD at
+  -40 C (make mismatch). Both limits hold, but the mean plus three sigma
+  of the DCD leaves only 1.2 % UI to its limit. Switching off the mismatch of one
+  group at a time in the worst sample showed the pair, the gain stage, the
+  shifter and the PRE clamps each moving the rising edge by 30 to 60 ps, so
+  no single device explains it. Two quick
+  resizings of that sample did not help: the shifter's load and its diode at
+  twice the length and width gave 1.387 ns rising (s16_shiftl, the longer
+  load adds capacitance on X), and the clamp sink at 1/4 um instead of
+  0.5/2 um gave 1.291 ns (s16_sink). Neither is in the circuit.

@@ -4,8 +4,15 @@
 xlevel PD PDH PDHB VDDIO VDD VSS sawrx_pdlvl
 xbias PDH PDHB BP BPC BN BNC VDDIO VDDIO VSS sawrx_bias
 
+* VREF FILTER
+* The pair's gate charge kicks VREF on every input edge. The series resistor
+* keeps the kick off the shared bus, and the capacitors hold the gate.
+xrref VREF VREF_HOLD VSS rppd w=1u l=38u $ 10 kohm, 50 ns with the capacitors
+xcref1 VREF_HOLD VSS cap_cmim w=40u l=40u $ half of 4.8 pF, about 4 mV of gate kick for a 100 mV step
+xcref2 VREF_HOLD VSS cap_cmim w=40u l=40u $ half of 4.8 pF
+
 * SIGNAL PATH
-xpreamp IN VREF PRE BP BPC PDH PDHB VDDIO VSS sawrx_preamp
+xpreamp IN VREF_HOLD PRE BP BPC PDH PDHB VDDIO VSS sawrx_preamp
 xgain PRE CSO BN PDH PDHB VDDIO VSS sawrx_gain
 xshift CSO LSO PD PDH VDDIO VDD VSS sawrx_lshift
 xbuffer LSO PD OUT VDD VSS sawrx_outbuf
@@ -19,4 +26,5 @@ xc_pdhb PDHB VSS cparasitic c=15f
 xc_pre PRE VSS cparasitic c=3f
 xc_cso CSO VSS cparasitic c=4f
 xc_lso LSO VSS cparasitic c=3f
+xc_vref_hold VREF_HOLD VSS cparasitic c=5f
 .ends sawrx

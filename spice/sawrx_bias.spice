@@ -52,24 +52,4 @@ xsnm4 nmid4 PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ mid-node switch
 xsst2 stk2 PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ stack node switch
 xskick kick PDH VSS VSS sg13_hv_nmos w=2u l=0.5u $ kick node switch
 
-* WIRE LOADS
-xc_bp BP VSS cparasitic c=10f
-xc_bn BN VSS cparasitic c=8f
-xc_bpc BPC VSS cparasitic c=6f
-xc_bnc BNC VSS cparasitic c=5f
-xc_pmid1 pmid1 VSS cparasitic c=3f
-xc_pmid2 pmid2 VSS cparasitic c=4f
-xc_src2 src2 VSS cparasitic c=4f
-xc_nmid1 nmid1 VSS cparasitic c=3f
-xc_nmid2 nmid2 VSS cparasitic c=3f
-xc_pmid3 pmid3 VSS cparasitic c=2f
-xc_nmid3 nmid3 VSS cparasitic c=3f
-xc_nmid4 nmid4 VSS cparasitic c=2f
-xc_sense sense VSS cparasitic c=3f
-xc_leak1 leak1 VSS cparasitic c=1f
-xc_leak2 leak2 VSS cparasitic c=1f
-xc_stk1 stk1 VSS cparasitic c=1f
-xc_stk2 stk2 VSS cparasitic c=1f
-xc_kick kick VSS cparasitic c=3f
-
 .ends

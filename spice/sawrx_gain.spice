@@ -1,13 +1,13 @@
 .subckt sawrx_gain PRE CSO BN PDH PDHB VDDIO VSS
 
 * DRIVER AND CURRENT LIMIT
-xdriver CSO PRE limit VSS sg13_hv_nmos w=11.5u l=0.5u ng=2 $ carries I_L at the balanced PRE level
-xlimit limit limit_gate VSS VSS sg13_hv_nmos w=80u l=0.5u ng=16 $ about 2 I_L, 10.7 times its diode
+xdriver CSO PRE limit VSS sg13_hv_nmos w=9.5u l=0.5u ng=2 $ carries I_L at the balanced PRE level
+xlimit limit limit_gate VSS VSS sg13_hv_nmos w=160u l=0.5u ng=32 $ about 3.5 I_L, 21 times its diode
 
-* The limit has its own diode fed from the load's, so its 0.2 pF of gate stays
+* The limit has its own diode fed from the load's, so its 0.4 pF of gate stays
 * off BN and its current follows I_L.
 xlimcopy limit_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ copy of the load diode, 30 uA
-xlimdio limit_gate limit_gate VSS VSS sg13_hv_nmos w=7.5u l=0.5u $ sets the limit at about 320 uA
+xlimdio limit_gate limit_gate VSS VSS sg13_hv_nmos w=7.5u l=0.5u $ sets the limit at about 640 uA
 
 * LOAD
 xleg load_gate BN VSS VSS sg13_hv_nmos w=5u l=0.5u $ half bias unit, 30 uA without a cascode

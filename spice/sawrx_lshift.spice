@@ -15,13 +15,13 @@ xnin X CSO VSS VSS sg13_hv_nmos w=3.5u l=0.5u ng=2 $ 20 uA/um at the load curren
 xc_x X VSS cparasitic c=1f
 
 * OUTPUT
-xn1 Y X VSS VSS sg13_lv_nmos w=0.72u l=0.13u $ ratio sets equal rise and fall delay
-xp1 Y X VDD VDD sg13_lv_pmos w=0.68u l=0.13u
-xn2 LSO Y VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the LSO route and the buffer
-xp2 LSO Y VDD VDD sg13_lv_pmos w=2u l=0.13u
+* LSO is the inverted data. The buffer's NOR takes it directly, which saves
+* two gate delays.
+xn1 LSO X VSS VSS sg13_lv_nmos w=1u l=0.13u $ ratio sets equal rise and fall delay
+xp1 LSO X VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the LSO route and the NOR
 
 * POWER-DOWN
 xsvr VR PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ stops the reference and both mirrors
 xsg VDD PDH G VSS sg13_hv_nmos w=0.5u l=0.5u $ lifts G to VDD so the load is off
-xsx X PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ holds X, and so LSO, low
+xsx X PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ holds X low and LSO high, which mean OUT low
 .ends sawrx_lshift

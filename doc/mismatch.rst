@@ -1,0 +1,122 @@
+Mismatch
+========
+
+The offset row of the limits file holds the input-referred offset of the
+receiver at DC, 2.76 mV of sigma over 50 samples at tt. With +/-100 mV of
+overdrive the same mismatch also shifts the delay of each edge, because the
+CS stage trips away from the centre of the PRE window and PRE travels
+further on one edge than on the other. We run the delay and the duty-cycle
+distortion with mismatch at the slow corner, where the delay is largest.
+
+Method
+------
+
+``make mismatch`` runs ``sweeps/mismatch.toml``, whose only corner is the
+slow corner of the limits file (ss, wcs passives, VDD 1.08 V, VDDIO 3.0 V).
+The tpd and dcd benches run at VREF 0.8 V, the worse reference for the
+delay, at -40 and 105 C, with 20 samples at each point from the kit's
+mismatch models and signoff's fixed seeds (samples 1 to 20). Each figure has
+two rows with the specification's limit. The first must hold for every
+sample, and the second holds the mean plus three sigma to the same limit.
+The run takes about 11 minutes on two cores.
+
+Results
+-------
+
+The run was ``make mismatch`` on 2026-12-25, on the schematic of this commit
+(``signoff sim sweeps/mismatch.toml tpd dcd -j 2``). Every figure is from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Temperature
+     - Without mismatch
+     - Mean
+     - Sigma
+     - Worst sample
+     - Mean + 3 sigma
+     - Limit
+   * - tpd, worse edge
+     - -40 C
+     - 1.086 ns
+     - 1.103 ns
+     - 58 ps
+     - 1.201 ns (sample 13)
+     - 1.277 ns
+     - 1.5 ns
+   * - tpd, worse edge
+     - 105 C
+     - 1.201 ns
+     - 1.222 ns
+     - 47 ps
+     - 1.295 ns (sample 16)
+     - 1.362 ns
+     - 1.5 ns
+   * - DCD at 400 Mb/s
+     - -40 C
+     - 0.13 % UI
+     - 2.33 % UI
+     - 2.14 % UI
+     - 8.36 % UI (sample 9)
+     - 8.76 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s
+     - 105 C
+     - 1.14 % UI
+     - 2.25 % UI
+     - 1.69 % UI
+     - 6.66 % UI (sample 9)
+     - 7.32 % UI
+     - 10 % UI
+
+The figures without mismatch come from ``signoff sim signoff/sawrx.toml tpd
+dcd`` on the same day. Every sample meets both limits.
+
+The rising input edge spreads most. Its delay has a sigma of 92 ps at -40 C
+and 79 ps at 105 C, against 52 and 40 ps for the falling edge. The DCD is an
+absolute value, so its sigma and the mean plus three sigma describe a folded
+distribution and are only a guide. Taken as such, they leave about 1.2 % of
+a unit interval (30 ps) of the DCD limit, which the extracted layout will
+use up in part.
+
+Where the spread comes from
+---------------------------
+
+We took the worst delay sample (105 C, sample 16, 1.295 ns rising and
+1.195 ns falling) and switched off the mismatch of one group of devices at a
+time with the kit's mm_ok parameter, which keeps every other device's draw.
+These runs used copies of that sample's deck outside the configuration, and
+``make mismatch`` does not repeat them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group without mismatch
+     - Rising (ns)
+     - Falling (ns)
+   * - none (the sample as drawn)
+     - 1.295
+     - 1.195
+   * - input pair
+     - 1.237
+     - 1.180
+   * - gain stage
+     - 1.252
+     - 1.216
+   * - level shifter and buffer
+     - 1.261
+     - 1.203
+   * - PRE clamps and balance reference
+     - 1.264
+     - 1.155
+   * - mirror load
+     - 1.310
+     - 1.206
+
+No single group dominates. The pair, the gain stage, the shifter and the
+clamps each move the rising edge by 30 to 60 ps. The smallest devices on the
+path are the candidates for the next step: the shifter's load diode
+(0.3/0.13 um), the clamp sink (0.5/2 um) and the gain stage's load diode and
+leg (4/0.5 and 5/0.5 um).
