@@ -112,6 +112,14 @@ Receiver
   which ngspice treats as a local node of each cell. The operating point
   failed with a singular matrix until the benches declared sub! global and
   tied it to ground.
+- Once the extracted pair and bias replaced their schematics, the operating
+  point of the func, power, dcd800 and vrefkick benches failed at tt, and
+  ngspice's transient fallback stopped with 'timestep too small' on a diode of
+  the input pad (first CI run of the drawn core). gmin at 1e-11 instead of
+  1e-12 lets dynamic gmin stepping complete, so every bench now starts from a
+  true operating point rather than the fallback. The extra conductance adds
+  at most about 33 pA a junction at 3.3 V, which only raises the power-down
+  current read.
 - With a 2 ps print step ngspice also limits its internal step to 2 ps. A
   10 ps step gave the same delay within 1 ps and ran 3.4 times faster.
 
