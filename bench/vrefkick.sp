@@ -7,10 +7,11 @@ vdata data_source 0 pwl(0 {low} 10n {low} 10.1n {high} 20n {high} 20.1n {low})
 vpd pd_source 0 0
 vclk clk_source 0 0
 
-* VREF is the pad's core side, the receiver's own pin. Each kick is taken
-* against the level just before its edge, in either direction.
+* VREF is the pad's core side, the receiver's own pin, and VREF_HOLD the
+* pair's gate behind the filter. Each kick is taken against the level just
+* before its edge, in either direction.
 .tran 10p 30n
-.save v(VREF)
+.save v(VREF) v(xdut.vref_hold)
 .meas tran rest_rise find v(VREF) at=9.9n
 .meas tran high_rise max v(VREF) from=9.9n to=19.9n
 .meas tran low_rise min v(VREF) from=9.9n to=19.9n
@@ -20,4 +21,14 @@ vclk clk_source 0 0
 .meas tran kick_rise_mv param='max(high_rise - rest_rise, rest_rise - low_rise)*1e3'
 .meas tran kick_fall_mv param='max(high_fall - rest_fall, rest_fall - low_fall)*1e3'
 .meas tran kick_mv param='max(kick_rise_mv, kick_fall_mv)'
+
+.meas tran gate_rest_rise find v(xdut.vref_hold) at=9.9n
+.meas tran gate_high_rise max v(xdut.vref_hold) from=9.9n to=19.9n
+.meas tran gate_low_rise min v(xdut.vref_hold) from=9.9n to=19.9n
+.meas tran gate_rest_fall find v(xdut.vref_hold) at=19.9n
+.meas tran gate_high_fall max v(xdut.vref_hold) from=19.9n to=30n
+.meas tran gate_low_fall min v(xdut.vref_hold) from=19.9n to=30n
+.meas tran gate_rise_mv param='max(gate_high_rise - gate_rest_rise, gate_rest_rise - gate_low_rise)*1e3'
+.meas tran gate_fall_mv param='max(gate_high_fall - gate_rest_fall, gate_rest_fall - gate_low_fall)*1e3'
+.meas tran gate_kick_mv param='max(gate_rise_mv, gate_fall_mv)'
 .end

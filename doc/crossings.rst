@@ -167,6 +167,54 @@ Every row was met at every crossing, and no block needed a repair.
      - ss_rcfast_hot
      - 1.3e-8 mV
 
+The same target was run again once the drawn pair and bias had their
+layout keys (``make crossings`` on 2026-12-25, about 6.5 minutes on three cores), so
+every bench simulated the extracted sawrx_pair and sawrx_bias with the other
+blocks as schematics. Every row was met again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst, extracted core
+     - Where
+   * - loop_gain
+     - 0.611
+     - ss_rcfast_hot
+   * - startup
+     - 28.2 uA
+     - ff_rcslow_cold, 10 ns ramp
+   * - startup_off
+     - 4.5e-6 %
+     - ff_rcslow_hot, 10 ns ramp
+   * - gm_supply
+     - 1.20 %
+     - ff_rcslow_cold
+   * - input_range
+     - 2.35 %
+     - ss_rcfast_hot
+   * - tpd
+     - 1.118 ns
+     - cold_io30_core108, VREF 0.8 V
+   * - wake
+     - 12.7 ns
+     - cold_io30_core108
+   * - first_edge
+     - 1.094 ns
+     - cold_io30_core108
+   * - wake_glitch
+     - 0.013 %
+     - ss_rcfast_hot
+   * - pd_current
+     - 0.053 uA
+     - ff_rcslow_hot
+   * - pd_out_low
+     - 1.6e-4 mV
+     - ff_rcslow_hot
+   * - pd_no_float
+     - 2.9e-6 mV
+     - ff_rcslow_hot
+
 Notes on the figures:
 
 - The input range is widest at ss with fast passives and 105 C (2.44 %

@@ -142,3 +142,51 @@ skew that it predicts did not appear in the circuit.
        (schematic), so this pair's common source does not add the predicted
        skew.
      - rows dcd, dcd_800 and function
+
+Review of the first receiver
+----------------------------
+
+The first receiver was read as netlists and waveforms, with its benches run
+at tt, slow and fast and a few runs outside them. Each finding below was
+shown by a run of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - tpd was 1.466 ns at slow, 105 C, VREF 0.8 V, 2 % under the limit
+       before the extracted core added its capacitance. The preamp and the CS
+       stage took two thirds of it, and PRE rested 0.26 V from its balance
+       level.
+     - high
+     - A schematic target of 1.30 ns at every corner and condition, with at
+       most 2.5 mW at tt. The VREF filter (F2), a CS current limit at about
+       3.5 times the load current with a narrower driver, and one inverter
+       in place of three between the shifter and OUT bring it to 1.201 ns on
+       the schematic and 1.238 ns with the extracted core, at 1.79 mW.
+     - row tpd, stage-delay table in the README
+   * - F2
+     - The pair kicked VREF through its gate capacitance, +45/-42 mV on a
+       ±100 mV edge at tt behind a 500 ohm source and the pad, and about
+       90 mV on a ±200 mV edge. That is nearly half the overdrive, and
+       crosstalk on a shared VREF.
+     - high
+     - VREF reaches the pair through a 10 kohm rppd onto 4.8 pF of MIM at
+       the top level. The pin moves by at most 0.74 mV for a ±200 mV edge.
+     - project row vref_kick (bench vrefkick), at most 5 mV at every corner
+   * - F3
+     - The loop-gain bench's return ratio 1 - 1/returned holds at DC only,
+       and reads above 1 near 1 GHz as an artefact of the copy's own
+       capacitances.
+     - low
+     - The DC figure stays for the row. A 1 ns, 20 uA kick into BN and out
+       of BP shows the reference settling within 0.012 % after 20 ns, with
+       one undershoot of at most 5 % of the peak deviation.
+     - project rows kick_settle and kick_ring (bench kick), every corner at
+       -40 and 105 C

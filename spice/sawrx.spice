@@ -5,11 +5,16 @@ xlevel PD PDH PDHB VDDIO VDD VSS sawrx_pdlvl
 xbias PDH PDHB BP BPC BN BNC VDDIO VDDIO VSS sawrx_bias
 
 * VREF FILTER
-* The pair's gate charge kicks VREF on every input edge. The series resistor
-* keeps the kick off the shared bus, and the capacitors hold the gate.
-xrref VREF VREF_HOLD VSS rppd w=1u l=38u $ 10 kohm, 50 ns with the capacitors
-xcref1 VREF_HOLD VSS cap_cmim w=40u l=40u $ half of 4.8 pF, about 4 mV of gate kick for a 100 mV step
-xcref2 VREF_HOLD VSS cap_cmim w=40u l=40u $ half of 4.8 pF
+* The pair's gate charge kicks VREF on every input edge. The capacitors hold
+* the gate, and the small series resistor keeps most of the kick off the
+* shared bus. It is kept small because the pad's protection resistor already
+* sits in series, and the filter must settle within the wake-up time when
+* VREF arrives with PD falling (about 30 ns at slow, -40 C).
+xrref VREF VREF_HOLD VSS rppd w=2u l=3.5u $ about 0.5 kohm
+xcref1 VREF_HOLD VSS cap_cmim w=40u l=40u $ quarter of 9.6 pF, 3.5 mV of gate kick for a 200 mV step
+xcref2 VREF_HOLD VSS cap_cmim w=40u l=40u $ quarter of 9.6 pF
+xcref3 VREF_HOLD VSS cap_cmim w=40u l=40u $ quarter of 9.6 pF
+xcref4 VREF_HOLD VSS cap_cmim w=40u l=40u $ quarter of 9.6 pF
 
 * SIGNAL PATH
 xpreamp IN VREF_HOLD PRE BP BPC PDH PDHB VDDIO VSS sawrx_preamp
