@@ -93,9 +93,11 @@ and cold corners.
 Results
 -------
 
-The run was ``make crossings`` on 2026-12-25, on the schematic with the
-receiver of this commit (``signoff sim sweeps/crossings.toml startup
-loopgain gm tpd wake pdcurrent -j 2``). Every figure is from the schematic.
+The first run was ``make crossings`` on 2026-12-25, on the schematic of the
+receiver with its first VREF filter (10 kohm, 4.8 pF), before the pair and
+the bias were drawn (``signoff sim sweeps/crossings.toml startup loopgain gm
+tpd wake pdcurrent -j 2``). Every figure of this table is from the
+schematic.
 Every row was met at every crossing, and no block needed a repair.
 
 .. list-table::
@@ -167,10 +169,12 @@ Every row was met at every crossing, and no block needed a repair.
      - ss_rcfast_hot
      - 1.3e-8 mV
 
-The same target was run again once the drawn pair and bias had their
-layout keys (``make crossings`` on 2026-12-25, about 6.5 minutes on three cores), so
-every bench simulated the extracted sawrx_pair and sawrx_bias with the other
-blocks as schematics. Every row was met again.
+The same target was run again with the final circuit, once the drawn pair
+and bias had their layout keys and the VREF filter its final values
+(0.5 kohm, 9.6 pF): ``make crossings`` on 2026-12-25, about 4.5 minutes on
+four cores. Every bench simulated the extracted sawrx_pair and sawrx_bias
+with the other blocks as schematics. Every row was met again. The wake bench
+also times a rising first edge there, at most 1.088 ns.
 
 .. list-table::
    :header-rows: 1
@@ -194,13 +198,13 @@ blocks as schematics. Every row was met again.
      - 2.35 %
      - ss_rcfast_hot
    * - tpd
-     - 1.118 ns
+     - 1.121 ns
      - cold_io30_core108, VREF 0.8 V
    * - wake
      - 12.7 ns
      - cold_io30_core108
    * - first_edge
-     - 1.094 ns
+     - 1.117 ns
      - cold_io30_core108
    * - wake_glitch
      - 0.013 %

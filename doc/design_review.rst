@@ -24,7 +24,9 @@ First review
      - high
      - The last gate of ``sawrx_outbuf`` is a NOR of PD and the inverted data.
        PRE is held low, CSO high and LSO low in power-down, the levels that
-       mean OUT low.
+       mean OUT low. Since F1 the shifter has one inverter, so LSO is the
+       inverted data and is held high in power-down, which still means OUT
+       low.
      - rows pd_out_low and wake_glitch (benches pdcurrent and wake)
    * - R2
      - Overdrives scale as 1/(mu R) in a constant-gm bias, so the pair and tail
@@ -53,7 +55,8 @@ First review
      - high
      - The CS driver is current-limited to about twice the load current, and
        CSO is clamped high by two stacked hv NMOS diodes at about twice the
-       shifter's trip voltage.
+       shifter's trip voltage. Since F1 the limit is about 3.5 times the load
+       current, and the dcd row reads at most 2.1 % UI.
      - rows dcd and dcd_800 (benches dcd and dcd800)
    * - R5
      - CSO edges pulled the cascoded load out of saturation and kicked BP and
@@ -168,8 +171,8 @@ shown by a run of the schematic.
      - A schematic target of 1.30 ns at every corner and condition, with at
        most 2.5 mW at tt. The VREF filter (F2), a CS current limit at about
        3.5 times the load current with a narrower driver, and one inverter
-       in place of three between the shifter and OUT bring it to 1.201 ns on
-       the schematic and 1.238 ns with the extracted core, at 1.79 mW.
+       in place of three between the shifter and OUT bring it to 1.197 ns on
+       the schematic and 1.234 ns with the extracted core, at 1.79 mW.
      - row tpd, stage-delay table in the README
    * - F2
      - The pair kicked VREF through its gate capacitance, +45/-42 mV on a
@@ -177,9 +180,11 @@ shown by a run of the schematic.
        90 mV on a ±200 mV edge. That is nearly half the overdrive, and
        crosstalk on a shared VREF.
      - high
-     - VREF reaches the pair through a 10 kohm rppd onto 4.8 pF of MIM at
-       the top level. The pin moves by at most 0.74 mV for a ±200 mV edge.
-     - project row vref_kick (bench vrefkick), at most 5 mV at every corner
+     - VREF reaches the pair through a 0.5 kohm rppd onto 9.6 pF of MIM at
+       the top level (10 kohm and 4.8 pF at first, see T1 and T2). For a
+       ±200 mV edge the pin moves by at most 2.4 mV and the gate by 3.5 mV.
+     - project rows vref_kick and vref_kick_gate (bench vrefkick), at most
+       5 mV at every corner
    * - F3
      - The loop-gain bench's return ratio 1 - 1/returned holds at DC only,
        and reads above 1 near 1 GHz as an artefact of the copy's own
@@ -190,3 +195,66 @@ shown by a run of the schematic.
        one undershoot of at most 5 % of the peak deviation.
      - project rows kick_settle and kick_ring (bench kick), every corner at
        -40 and 105 C
+
+Review of the delay changes
+---------------------------
+
+The changes of F1 alter the architecture, so they were reviewed against the
+specification and the plan by a reviewer who had no part in them. The
+reviewer worked cases with runs on the extracted pair and bias and the other
+blocks as schematics, and reported four faults. The cases that held were the
+delay with the extracted core, a VREF that lags the bus by 25 mV (1.328 ns
+at slow, 105 C), the pattern effect of the filter (no wrong bit in func),
+the DCD with the stronger limit, kicks into BN, BP and BPC (unchanged), the
+LSO level in power-down and through a wake-up with IN low, and the
+power-down rows. Mismatch, VDDIO steps and the layout of the shifter and the
+buffer were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The vref_kick row read the pin, which sat behind the 10 kohm
+       resistor, while the kick that costs overdrive is at the pair's gate.
+       There the first filter let VREF_HOLD move by 7.2 mV at fast, 105 C,
+       VREF 0.8 V for a ±200 mV edge, while the row read 0.74 mV.
+     - medium
+     - The filter is 0.5 kohm and 9.6 pF, and the vrefkick bench reads the
+       gate as well. The gate moves by at most 3.5 mV and the pin by 2.4 mV.
+     - project rows vref_kick_gate and vref_kick (bench vrefkick)
+   * - T2
+     - With VREF ramping from 0 to 1.0 V as PD falls (a bus whose
+       termination comes up with the receiver) and IN at VREF - 100 mV, the
+       first filter left OUT wrong until 165 ns after PD fell at slow,
+       -40 C. The pad's protection resistor and the source add to the rppd,
+       so its time constant was 69 ns.
+     - medium
+     - The series resistor is 0.5 kohm, and the time constant is about
+       30 ns. The same case then gives a correct OUT 74 ns after PD falls.
+       The README states that VREF must be at its level before PD falls.
+     - a working run at slow, -40 C outside CI. A bench of this case stalls
+       in ngspice during the VREF ramp at tt and fast, so no row covers it.
+   * - T3
+     - The first_edge row times a falling first edge only, at the corners'
+       own temperatures. The wake-up leaves VREF_HOLD a few mV high at
+       100 ns, which slows a rising first edge: 1.259 ns against 1.189 ns
+       falling at slow, 105 C with the first filter.
+     - low
+     - The quiet receiver of the wake bench gets a rising edge at 105 ns,
+       timed by a project row at -40 and 105 C at every corner. It reads at
+       most 1.23 ns.
+     - project row first_edge_rise (bench wake)
+   * - T4
+     - The README and this table still described the circuit before F1
+       (the limit at twice the load current, two inverters in the shifter,
+       LSO low in power-down, a top level of wires only).
+     - low
+     - The README tables come from a fresh CI run, and R1 and R4 carry the
+       new LSO level and limit.
+     - README, R1 and R4 above

@@ -23,9 +23,10 @@ The run takes about 11 minutes on two cores.
 Results
 -------
 
-The run was ``make mismatch`` on 2026-12-25, on the schematic of this commit
-(``signoff sim sweeps/mismatch.toml tpd dcd -j 2``). Every figure is from the
-schematic.
+The first run was ``make mismatch`` on 2026-12-25, on the schematic of the
+receiver with its first VREF filter (10 kohm, 4.8 pF), before the pair and
+the bias were drawn (``signoff sim sweeps/mismatch.toml tpd dcd -j 2``).
+Every figure of this table is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +81,56 @@ absolute value, so its sigma and the mean plus three sigma describe a folded
 distribution and are only a guide. Taken as such, they leave about 1.2 % of
 a unit interval (30 ps) of the DCD limit, which the extracted layout will
 use up in part.
+
+With the extracted core
+-----------------------
+
+The run was repeated once the drawn pair and bias had their layout keys and
+the VREF filter had its final values (0.5 kohm, 9.6 pF). It was
+``make mismatch`` on 2026-12-25 on three cores, and every bench simulated
+the extracted sawrx_pair and sawrx_bias with the other blocks as schematics.
+Every sample meets both limits. The samples are new draws, because the
+device list changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Temperature
+     - Mean
+     - Sigma
+     - Worst sample
+     - Mean + 3 sigma
+     - Limit
+   * - tpd, worse edge
+     - -40 C
+     - 1.127 ns
+     - 50 ps
+     - 1.241 ns (sample 11)
+     - 1.276 ns
+     - 1.5 ns
+   * - tpd, worse edge
+     - 105 C
+     - 1.249 ns
+     - 39 ps
+     - 1.334 ns (sample 11)
+     - 1.366 ns
+     - 1.5 ns
+   * - DCD at 400 Mb/s
+     - -40 C
+     - 2.27 % UI
+     - 1.78 % UI
+     - 6.63 % UI (sample 2)
+     - 7.62 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s
+     - 105 C
+     - 2.05 % UI
+     - 1.63 % UI
+     - 6.11 % UI (sample 2)
+     - 6.93 % UI
+     - 10 % UI
+
 
 Where the spread comes from
 ---------------------------

@@ -228,6 +228,26 @@ already had the VREF filter, at 1.370 ns (base).
   a first inverter of 1/1 um, and the delay came to 1.201 ns rising and
   1.184 ns falling (short2b, then a2_tpd through signoff).
 
+- The first VREF filter (10 kohm rppd, 4.8 pF) held the pin, but the pair's
+  gate behind it still moved by 7.2 mV for a +/-200 mV edge at fast, 105 C,
+  VREF 0.8 V, against 5 mV. With the pad's protection resistor and the
+  500 ohm source in series its time constant was 69 ns at slow, -40 C, so a
+  VREF that came up as PD fell left OUT wrong until 165 ns after PD fell.
+  With 2 kohm and 9.6 pF the gate moved by 3.6 mV and the pin by 1.3 mV,
+  but the same case settled only 114 ns after PD fell, because the pad's
+  resistor charges the larger capacitor too. The filter is 0.5 kohm and
+  9.6 pF: 3.5 mV at the gate, 2.4 mV at the pin, a correct OUT 74 ns after
+  PD falls in that case, and 1.234 ns of delay at slow, 105 C with the
+  extracted core (vrefkick and tpd at fast and slow, working runs of that
+  case at slow, -40 C).
+- A bench of that case (VREF ramping from 0 V as PD falls, two receivers
+  and three pads) stalled in ngspice at tt and fast, with 'timestep too
+  small' on the LOGIC supply's branch about 2 ns into the ramp, and crawled
+  for more than 15 minutes at slow. A 25 ns ramp, a later PD edge and a
+  20 ps maximum step did not help, and a looser abstol only crawled. It is
+  not in the project, and the case is covered by the README's requirement
+  that VREF is at its level before PD falls.
+
 Mismatch
 --------
 

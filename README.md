@@ -1,19 +1,19 @@
 # sawrx
 
-sawrx is a receiver for terminated low-swing buses (GTL, GTL+ and SSTL) in the I/O ring of an IHP SG13G2 chip. It compares the single-ended input IN against a reference VREF at 400 Mb/s and drives one sg13g2 flip-flop input with 1.2 V logic. A PMOS preamplifier is biased by a cascoded constant-gm reference, so the input pair's gm is set by an rppd resistor and does not follow VDDIO. A common-source stage, a level shifter and a 1.2 V buffer follow. PD (active high) removes every current and holds OUT low, and the receiver is awake again within a guaranteed time.
+sawrx is a receiver for terminated low-swing buses (GTL, GTL+ and SSTL) in the I/O ring of an IHP SG13G2 chip. It compares the single-ended input IN against a reference VREF at 400 Mb/s and drives one sg13g2 flip-flop input with 1.2 V logic. A PMOS preamplifier is biased by a cascoded constant-gm reference, so the input pair's gm is set by an rppd resistor and does not follow VDDIO. A common-source stage, a level shifter and a 1.2 V NOR follow. VREF is held inside the macro behind an RC filter, so the pair's gate charge does not kick the shared reference. PD (active high) removes every current and holds OUT low, and the receiver is awake again within a guaranteed time.
 
-Every block is hand-written SPICE on the kit's sg13_hv devices (3.3 V domain) and sg13_lv devices (1.2 V domain). The layout, the Verilog-A model and the wake-up sequencer are not built yet.
+Every block is hand-written SPICE on the kit's sg13_hv devices (3.3 V domain) and sg13_lv devices (1.2 V domain). The input pair and the bias core are drawn by `layout/draw.py`, and every bench simulates their extracted layouts. The Verilog-A model and the wake-up sequencer are not built yet.
 
 ```
           VDDIO 3.0-3.6 V                                    VDD 1.08-1.32 V
- pad ->IN --+--------------+      +-------+      +--------+      +--------+
- pad ->VREF-| sawrx_preamp |-PRE->| sawrx |-CSO->| sawrx  |-LSO->| sawrx  |--> OUT
-            | (sawrx_pair) |      | _gain |      | _lshift|      | _outbuf|   (flip-flop D)
-            +------^-------+      +---^---+      +--------+      +---^----+
-              BP BPC                  BN                             |
-            +------+-------+                                         |
-            |  sawrx_bias  |<- PDH PDHB -[ sawrx_pdlvl ]<----- PD ---+
-            +--------------+
+ pad ->IN ------------+--------------+      +-------+      +--------+      +--------+
+ pad ->VREF -[0.5k]-+-| sawrx_preamp |-PRE->| sawrx |-CSO->| sawrx  |-LSO->| sawrx  |--> OUT
+                9.6p  | (sawrx_pair) |      | _gain |      | _lshift|      | _outbuf|   (flip-flop D)
+                   |  +------^-------+      +---^---+      +--------+      +---^----+
+                  VSS     BP BPC                BN                             |
+                      +------+-------+                                         |
+                      |  sawrx_bias  |<- PDH PDHB -[ sawrx_pdlvl ]<----- PD ---+
+                      +--------------+
 ```
 
 ## Pins
@@ -30,82 +30,144 @@ Every block is hand-written SPICE on the kit's sg13_hv devices (3.3 V domain) an
 
 The top subcircuit is `sawrx IN VREF PD OUT VDDIO VDD VSS` in `spice/sawrx.spice`.
 
+VREF must be at its level before PD falls, because the wake bench holds it there. Behind the pad and a 500 ohm source the internal VREF filter settles with a time constant of about 30 ns at slow, -40 C. A VREF that ramps up as PD falls gave a correct OUT 74 ns after PD fell at that corner (a working run outside CI). At tt and fast that run stalled in ngspice during the ramp.
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | sawrx_pdlvl | spice/sawrx_pdlvl.spice | lv inverter and hv cross-coupled level-up, PDH and PDHB from one latch node, power-down by default without VDD |
-| sawrx_bias | spice/sawrx_bias.spice | cascoded constant-gm core (K = 4, rppd R), cascode bias, start-up released by PMOS-side current, power-down switches |
-| sawrx_pair | spice/sawrx_pair.spice | common-centroid hv PMOS input pair, 8 fingers of 10u/0.5u a side, end dummies, n-well on the common source |
+| sawrx_bias | spice/sawrx_bias.spice, layout/bias.py | cascoded constant-gm core (K = 4, rppd R), cascode bias, start-up released by PMOS-side current, power-down switches |
+| sawrx_pair | spice/sawrx_pair.spice, layout/pair.py | common-centroid hv PMOS input pair, 8 fingers of 10u/0.5u a side, end dummies, n-well on the common source |
 | sawrx_preamp | spice/sawrx_preamp.spice | cascoded 160 uA tail, the pair, hv NMOS mirror load, PRE window clamp on a quiet balance node |
-| sawrx_gain | spice/sawrx_gain.spice | hv NMOS common-source stage, current limit at about twice the load, local load bias, two-diode high clamp |
-| sawrx_lshift | spice/sawrx_lshift.spice | hv NMOS input on CSO with an lv current-source load, trip near one hv NMOS VGS, two lv inverters |
-| sawrx_outbuf | spice/sawrx_outbuf.spice | lv inverter and a NOR of PD and the inverted data |
-| sawrx | spice/sawrx.spice | top level, wires only |
+| sawrx_gain | spice/sawrx_gain.spice | hv NMOS common-source stage, current limit at about 3.5 times the load, local load bias, two-diode high clamp |
+| sawrx_lshift | spice/sawrx_lshift.spice | hv NMOS input on CSO with an lv current-source load, trip near one hv NMOS VGS, one lv inverter (LSO is the inverted data) |
+| sawrx_outbuf | spice/sawrx_outbuf.spice | NOR of PD and LSO |
+| sawrx | spice/sawrx.spice | top level: the VREF filter (0.5 kohm rppd, 9.6 pF cap_cmim) and the wiring |
+
+## Layout
+
+`layout/draw.py CELL OUT.gds` draws one cell with klayout.db and the kit's PCells (`make layout` writes both under `build/layout/`). `layout/common.py` holds the few primitives both cells use, and `layout/pair.py` and `layout/bias.py` place and wire each cell by hand. No GDS is committed.
+
+| Cell | Area | Wiring | Matching |
+|---|---|---|---|
+| sawrx_pair | 768 um2 | 62 fF | two rows of one 10-finger PCell each (dummy A B dummy, dummy B A dummy), gates on mirrored Metal2 tracks, one n-well on S with two ntap strips, a ptap ring |
+| sawrx_bias | 5158 um2 | 276 fF | MP2 and MP1 interleaved B2 A1 B4 A1 B2 from the pair's finger, each in its own n-well on its source, the NMOS mirror ABBA, R as two series strips and xr3 as four, each with a dummy strip at both ends |
+
+Areas are signoff's bounding boxes and wiring is the extracted capacitance (`signoff run` of each cell's configuration, 2026-12-25). The extracted pair puts 23.2 fF on each drain and 51.0 fF on S, and the drains differ by less than 1 aF. The extracted bias puts 28 fF on BP, 16 fF on BPC, 17 fF on BN and 14 fF on BNC. The whole receiver's BP carries 255 fF and BN 176 fF at tt with the extracted bias and the other blocks as schematics (read from an AC source forced on each line at its operating voltage), against a budget of 0.3 pF each.
+
+The extracted bias runs 1.5 % below its schematic (39.4 against 40.0 uA at tt), because the two strips of R add two heads of about 17.5 ohm each. Each drawn cell has its own configuration of kind analog (`signoff/sawrx_pair.toml`, `signoff/sawrx_bias.toml`) with DRC, LVS, capacitance-only extraction and its locked row on that block alone. `layout/rules.py` measures LU.b and the wide-metal spacings of SG13G2 Layout Rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) on both cells, and `make check` runs it. On this commit the worst N+ to substrate tie distance is 12.5 um (bias, at most 20 um).
+
+![sawrx_pair](doc/img/sawrx_pair.png) ![sawrx_bias](doc/img/sawrx_bias.png)
+
+The pictures are written by `make picture` (layout/picture.py).
 
 ## Results
 
-The figures below come from `signoff run signoff/sawrx.toml` on the schematics, with the kit's cparasitic wire loads, at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions. Every figure is from the schematic. None is from an extracted layout or from a model yet.
+The figures below come from one `.ci/run` on a clean clone of this commit, on 2026-12-25, which ran `signoff run signoff/sawrx.toml` at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions. Every bench simulates the extracted sawrx_pair and sawrx_bias, and the other blocks as schematics with the kit's cparasitic wire loads, so the source column reads "extracted core". None is from a model yet. Where gives the corner and the conditions of the worst value.
 
-The run was made on 2026-12-25 with the circuits of this commit. Where gives the corner and the conditions of the worst value.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| tpd | at most 1.5 ns | 1.234 ns | slow, 105 C, VREF 0.8 V | extracted core | met |
+| dcd | at most 10 % UI | 2.08 % UI | fast, 105 C, VREF 0.8 V | extracted core | met |
+| dcd_800 (stretch) | at most 10 % UI | 1.99 % UI | tt | extracted core | met |
+| offset_sigma | at most 5 mV | 2.08 mV | tt, sigma of 50 samples | extracted core | met |
+| gm_supply | at most 5 % | 0.98 % | slow, -40 C | extracted core | met |
+| input_range | at most 5 % | 1.95 % | fast, 105 C | extracted core | met |
+| function_tt | 0 wrong bits | 0 | tt | extracted core | met |
+| function | 0 wrong bits | 0 | tt, slow and fast | extracted core | met |
+| wake | at most 100 ns | 12.7 ns | slow, VDDIO 3.0 V | extracted core | met |
+| first_edge | at most 1.5 ns | 1.12 ns | slow, VDDIO 3.0 V | extracted core | met |
+| first_edge_rise (own) | at most 1.5 ns | 1.23 ns | slow, 105 C | extracted core | met |
+| wake_glitch | at most 10 % of VDD | 0.012 % | slow, VDDIO 3.0 V | extracted core | met |
+| pd_current | at most 1 uA | 0.053 uA | fast, VDDIO 3.6 V | extracted core | met |
+| pd_out_low | at most 50 mV | 0.0002 mV | fast, VDDIO 3.0 V | extracted core | met |
+| pd_no_float | at most 50 mV | 3e-6 mV | fast, VDDIO 3.6 V | extracted core | met |
+| power | at most 5 mW | 1.79 mW | tt | extracted core | met |
+| loop_gain | at most 0.9 | 0.603 | fast | extracted core | met |
+| startup | at least 1 uA | 29.6 uA | slow, 10 ns ramp | extracted core | met |
+| startup_off | at most 1 % | 4e-6 % | slow, 10 ns ramp | extracted core | met |
+| vref_kick (own) | at most 5 mV | 2.42 mV | fast, VREF 0.8 V | extracted core | met |
+| vref_kick_gate (own) | at most 5 mV | 3.47 mV | fast, VREF 0.8 V | extracted core | met |
+| kick_settle (own) | at most 1 % | 0.012 % | slow, 105 C | extracted core | met |
+| kick_ring (own) | at most 20 % | 4.98 % | fast, 105 C | extracted core | met |
+| model_tpd | at most 15 % | | | | open, no model yet |
+| logic_bench, logic_reset | 0 failures | | | | open, no sequencer yet |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | | | | open, no sequencer yet |
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| tpd | at most 1.5 ns | 1.466 ns | slow, 105 C, VREF 0.8 V | met, schematic |
-| dcd | at most 10 % UI | 3.42 % UI | fast, 105 C, VREF 0.8 V | met, schematic |
-| dcd_800 (stretch) | at most 10 % UI | 2.49 % UI | tt | met, schematic |
-| offset_sigma | at most 5 mV | 2.88 mV | tt, sigma of 50 samples | met, schematic |
-| gm_supply | at most 5 % | 0.97 % | slow, -40 C | met, schematic |
-| input_range | at most 5 % | 2.02 % | fast, 105 C | met, schematic |
-| function_tt | 0 wrong bits | 0 | tt | met, schematic |
-| function | 0 wrong bits | 0 | tt, slow and fast | met, schematic |
-| wake | at most 100 ns | 11.7 ns | slow, VDDIO 3.0 V | met, schematic |
-| first_edge | at most 1.5 ns | 1.30 ns | slow, VDDIO 3.0 V | met, schematic |
-| wake_glitch | at most 10 % of VDD | 0.012 % | slow, VDDIO 3.0 V | met, schematic |
-| pd_current | at most 1 uA | 0.070 uA | fast, VDDIO 3.6 V | met, schematic |
-| pd_out_low | at most 50 mV | 0.0002 mV | fast, VDDIO 3.0 V | met, schematic |
-| pd_no_float | at most 50 mV | 4e-8 mV | fast, VDDIO 3.6 V | met, schematic |
-| power | at most 5 mW | 1.82 mW | tt | met, schematic |
-| loop_gain | at most 0.9 | 0.603 | fast | met, schematic |
-| startup | at least 1 uA | 30.0 uA | slow, 10 ns ramp | met, schematic |
-| startup_off | at most 1 % | 3e-7 % | fast, 10 ns ramp | met, schematic |
-| model_tpd | at most 15 % | | | open, no model yet |
-| logic_bench, logic_reset | 0 failures | | | open, no sequencer yet |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | | | open, no sequencer yet |
+The same run signed off both drawn cells on their own (SIGNOFF PASS): gm_supply on the extracted pair (with the bias as its schematic) reads at most 0.97 %, and startup on the extracted bias at least 29.6 uA.
 
-The delay at slow and 105 C leaves only 2 % of margin, before the layout's parasitics are added. BP carries 0.29 pF and BN 0.21 pF of line capacitance at tt (schematic, read from an AC source forced on each line at its operating voltage), against a budget of 0.3 pF each.
+On the schematic (every block, `signoff sim signoff/sawrx.toml tpd --schematic`, same day) the delay is 1.197 ns at slow, 105 C, VREF 0.8 V, so the extracted core adds 37 ps. That run's bias schematic carries no wire-load estimates any more, because the drawn bias replaced them.
+
+### Delay by stage
+
+Times from the pad crossing VREF at slow, 105 C, VREF 0.8 V, ±100 mV, on the schematic. PRE is timed at its balance level, CSO at the shifter's static trip (0.98 V), X (the shifter's input node), LSO and OUT at VDD/2. The runs were copies of the tpd deck with stage probes, made on 2026-12-25 before and after the changes below, and the after rows were taken with the first VREF filter (10 kohm, 4.8 pF), which the final one replaced for the reasons in the next paragraph.
+
+| Circuit | Edge | PRE | CSO | X | LSO | OUT |
+|---|---|---|---|---|---|---|
+| before | rising | 0.606 | 1.053 | 1.200 | 1.358 | 1.466 |
+| before | falling | 0.645 | 1.055 | 1.150 | 1.334 | 1.439 |
+| after | rising | 0.518 | 0.876 | 1.026 | 1.139 | 1.201 |
+| after | falling | 0.531 | 0.914 | 1.010 | 1.122 | 1.184 |
+
+Three changes brought the 0.27 ns:
+
+- VREF is held inside the macro. A first filter of 10 kohm and 4.8 pF took the kick on the VREF pin from +43/-40 mV to 0.36 mV for a ±100 mV edge, and the delay from 1.466 to 1.370 ns. It still let the pair's gate move by 7.2 mV for a ±200 mV edge, and with the pad's protection resistor in series it settled with a time constant of 69 ns. The final filter is 0.5 kohm and 9.6 pF: the gate moves by at most 3.5 mV and the pin by 2.4 mV, and the time constant is about 30 ns at slow, -40 C.
+- The CS stage's current limit is about 3.5 times the load current instead of 2, with the driver narrowed from 11.5 to 9.5 um so that it still carries the load current at the balanced PRE level. The delay fell to 1.289 ns.
+- The shifter's second inverter and the buffer's first inverter only restored the polarity and are gone. LSO is the inverted data and is high in power-down, and the NOR takes it directly.
+
+The attempts that did not help are in `doc/notes.rst`. At VREF 1.25 V the stages are 10 to 20 ps faster on both edges.
+
+### Margins outside CI
+
+- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at low supply, and ss or ff devices with the opposite passives). Every row holds with the extracted core, the worst delay being 1.121 ns, and `doc/crossings.rst` has the figures.
+- `make mismatch` runs tpd and dcd with 20 mismatch samples at the slow corner, at VREF 0.8 V and at -40 and 105 C. With the extracted core the worst sample reaches 1.334 ns and 6.63 % UI (mean plus three sigma 1.366 ns and 7.62 % UI), and `doc/mismatch.rst` has the statistics and the devices behind the spread.
+- `doc/input_range.rst` derives the input range term by term at slow, -40 C, VDDIO 3.0 V from the operating point.
+
+### Stability of the reference
+
+The loopgain bench reads the positive-feedback return ratio at DC (0.60 to 0.61 at every corner). The kick bench shows the dynamics: a 1 ns, 20 uA pulse into BN and then out of BP moves the reference current by 50 to 87 %, and 20 ns later it is back within 0.012 % at every corner and at -40 and 105 C (same CI run). The only swing past the resting current is one undershoot of at most 5 % of the peak deviation. On the schematic at slow, 105 C the next swing is under 0.1 %, so the loop is well damped.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built yet: the Verilog-A model, the wake-up sequencer and its flow, the layouts of sawrx_bias and sawrx_pair, and the planted faults.
+The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/sawrx_pair.toml` and `signoff/sawrx_bias.toml` end in SIGNOFF PASS. `signoff/sawrx.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built yet: the Verilog-A model, the wake-up sequencer and its flow, and the planted faults that need them.
+
+Two faults are planted, each a patch that signoff applies to a copy of the project. `tests/faults/pdlvl_pulldown_gate.patch` gives the level-up's second pull-down PD in place of its inverse, and the startup row catches it. `tests/faults/open_gate_stub.patch` leaves one gate bar of the drawn pair unconnected, and LVS catches it.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole receiver at the typical corner and prints its results |
-| `make check` | runs the measurement tests and `signoff run` on every configuration in `signoff/`, as CI does |
+| `make layout` | draws sawrx_pair and sawrx_bias into build/layout/ |
+| `make rules` | measures LU.b and the wide-metal spacings on both drawn cells |
+| `make picture` | redraws the layout pictures in doc/img/ |
+| `make crossings` | the crossing runs, outside CI (about 7 minutes on 2 cores, 4.5 on 4) |
+| `make mismatch` | tpd and dcd with mismatch at the slow corner, outside CI (about 11 minutes on 2 cores) |
+| `make check` | runs the tests, the rule script and `signoff run` on every configuration in `signoff/`, as CI does |
 
 `.ci/run` installs what the checks use and calls `make check`.
 
 ## Testbenches
 
-The decks are in `bench/`. IN reaches the receiver from a 50 ohm source with 100 ps edges and VREF from 500 ohm, both through the kit's sg13g2_IOPadAnalog cell. PD and the flip-flop clock come through sg13g2_buf_1 cells, and OUT drives an sg13g2_dfrbpq_1. Pads, buffers and the flip-flop have their own supplies, so the supply currents read are the receiver's own. Python scripts in `sawrx_meas/` measure what a deck can't (the worst DCD cycle, the captured PRBS bits and the power-down state across histories), and `tests/` holds their tests. `bench/prbs5.sp` is generated by `python3 -m sawrx_meas.prbs --pwl bench/prbs5.sp`.
+The decks are in `bench/`. IN reaches the receiver from a 50 ohm source with 100 ps edges and VREF from 500 ohm, both through the kit's sg13g2_IOPadAnalog cell. PD and the flip-flop clock come through sg13g2_buf_1 cells, and OUT drives an sg13g2_dfrbpq_1. Pads, buffers and the flip-flop have their own supplies, so the supply currents read are the receiver's own. Python scripts in `sawrx_meas/` measure what a deck can't (the worst DCD cycle, the captured PRBS bits and the power-down state across histories), and `tests/` holds their tests and those of the rule script. `bench/prbs5.sp` is generated by `python3 -m sawrx_meas.prbs --pwl bench/prbs5.sp`.
 
-The run times were measured in one `signoff run` on 7 cores of this machine. Devices count transistors, resistors and capacitors of the kit, fixtures included.
+The run times were measured in the same `.ci/run` on 8 cores, from each run's start and end. Devices count the kit's transistors, resistors and capacitors, fixtures and the extracted core's dummies included, but not the 212 wire capacitors of the extracted core.
 
 | Bench | Runs | Simulated per run | Devices | Seconds per run | Seconds in all |
 |---|---|---|---|---|---|
-| tpd | 12 | 30 ns | 304 | 10.7 | 129 |
-| dcd | 12 | 55 ns | 305 | 26.1 | 313 |
-| dcd800 | 1 | 30 ns | 305 | 15.0 | 15 |
-| offset | 50 | two DC sweeps of 301 points | 160 | 3.4 | 170 |
-| gm | 6 | 27 operating points, 9 AC points | 88 | 8.7 | 52 |
-| func | 3 | 165 ns | 305 | 85.4 | 256 |
-| wake | 6 | 120 ns | 530 | 49.1 | 295 |
-| pdcurrent | 6 | 2 us | 762 | 20.8 | 125 |
-| power | 1 | 55 ns | 304 | 22.5 | 23 |
-| loopgain | 3 | one operating point, one AC point | 54 | 0.5 | 1 |
-| startup | 6 | 0.41 us and 10.4 us | 55 | 3.1 | 18 |
+| tpd | 12 | 30 ns | 376 | 19.5 | 234 |
+| dcd | 12 | 55 ns | 376 | 40.5 | 486 |
+| dcd800 | 1 | 30 ns | 376 | 28.0 | 28 |
+| offset | 50 | two DC sweeps of 301 points | 230 | 4.5 | 223 |
+| gm | 6 | 27 operating points, 9 AC points | 141 | 19.3 | 116 |
+| func | 3 | 165 ns | 376 | 104.3 | 313 |
+| wake | 12 | 120 ns | 675 | 60.0 | 720 |
+| pdcurrent | 6 | 2 us | 1200 | 27.2 | 163 |
+| power | 1 | 55 ns | 376 | 31.9 | 32 |
+| vrefkick | 6 | 30 ns | 376 | 16.1 | 97 |
+| loopgain | 3 | one operating point, one AC point | 90 | 0.5 | 2 |
+| startup | 6 | 0.41 us and 10.4 us | 90 | 4.9 | 29 |
+| kick | 6 | 110 ns | 90 | 1.3 | 8 |
 
-The whole configuration took 3.5 minutes on 7 cores.
+The whole of `.ci/run` took 6.3 minutes on 8 cores, of which the spec check of `signoff run signoff/sawrx.toml` took 5.5.
