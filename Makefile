@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := sawrx_pair sawrx_bias
-BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power loopgain startup
+BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power vrefkick loopgain startup kick
 TYPICAL := $(addprefix sim-,$(BENCHES))
 
 .PHONY: all sim check test signoff stimulus layout rules picture $(TYPICAL)

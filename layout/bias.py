@@ -174,7 +174,7 @@ class Row:
         half = 0.16
         for metal in metals:
             rect(self.cell, metal, x - half, y - half, x + half, y + half)
-        rect(self.cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        _via(self.cell, "Via1", x, y)
 
     def add_mos(self, x, entry):
         _, name, kind, width, length, columns, gate = entry
@@ -283,7 +283,7 @@ def draw_resistor(layout, name, spec, row, x):
     for index in (0, strips - 1):
         centre = snap(heads[index][0].center().x)
         for y in (bottom_y, top_y):
-            rect(cell, "Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+            _via(cell, "Via1", centre, y)
             rect(cell, "Metal1", centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
         rect(cell, "Metal2", centre - LINE / 2, bottom_y - LINE / 2, centre + LINE / 2, top_y + LINE / 2)
         row.down.append((x + centre, bottom_y, "VSS"))
@@ -293,7 +293,7 @@ def draw_resistor(layout, name, spec, row, x):
         if net not in (None, "join"):
             centre = snap(heads[index][0].center().x)
             y = bottom_y
-            rect(cell, "Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+            _via(cell, "Via1", centre, y)
             rect(cell, "Metal2", centre - LINE / 2, y - LINE / 2, centre + LINE / 2, y + LINE / 2)
             row.down.append((x + centre, y, net))
     row.outside.append((cell, x))
