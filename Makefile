@@ -57,6 +57,12 @@ mismatch: layout
 	signoff sim sweeps/mismatch.toml tpd dcd --out $(SWEEP_OUT)/mismatch -j $(SWEEP_CORES) > $(SWEEP_OUT)/mismatch.txt; \
 		status=$$?; cat $(SWEEP_OUT)/mismatch.txt; exit $$status
 
+# MODEL
+
+# LOGIC AND FLOW
+
+# DATASHEET
+
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
