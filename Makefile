@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := sawrx_pair sawrx_bias
-BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power vrefkick loopgain startup kick
+BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power vrefkick loopgain startup kick model eye
 TYPICAL := $(addprefix sim-,$(BENCHES))
 
 .PHONY: all sim check test signoff stimulus layout rules picture $(TYPICAL)
@@ -14,7 +14,7 @@ all: check
 sim: $(TYPICAL)
 	@cat $(foreach bench,$(BENCHES),build/sim/$(bench).txt)
 
-$(TYPICAL): sim-%: stimulus
+$(TYPICAL): sim-%: stimulus model
 	@mkdir -p build/sim
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$* -j 1 > build/sim/$*.txt \
 		|| echo "$*: a row was missed or a run failed" >> build/sim/$*.txt
@@ -58,16 +58,50 @@ mismatch: layout
 		status=$$?; cat $(SWEEP_OUT)/mismatch.txt; exit $$status
 
 # MODEL
+.PHONY: model agreement
+
+model: build/model/sawrx.osdi bench/model/prbs7.sp
+
+build/model/sawrx.osdi: model/sawrx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+bench/model/prbs7.sp: sawrx_meas/eye.py
+	$(PYTHON) -m sawrx_meas.eye --pwl $@
+
+# The corners' tables are joined only after every corner has run.
+agreement: layout model bench/model/prbs7.sp
+	@mkdir -p build/agreement
+	signoff sim sweeps/agreement.toml agreement --out build/agreement/runs -j $(SWEEP_CORES) > build/agreement/agreement.txt; \
+		status=$$?; cat build/agreement/agreement.txt; [ $$status -eq 0 ] || exit $$status; \
+		$(PYTHON) -m sawrx_meas.model --merge build/agreement/runs build/agreement
 
 # LOGIC AND FLOW
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --out build/sim/logic -j 1
+
+flow:
+	signoff sim $(CONFIG) flow --out build/sim/flow -j 1
 
 # DATASHEET
+PLOT_PYTHON ?= python3
+AGREEMENT ?= build/agreement
+RUN_LABEL ?= the signoff run in $(RUN)
+AGREEMENT_LABEL ?= the agreement run in $(AGREEMENT)
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN)" || { echo "error: give RUN=FOLDER, the folder that holds sawrx/, sawrx_pair/ and sawrx_bias/ of a finished signoff run" >&2; exit 1; }
+	$(PLOT_PYTHON) doc/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --agreement $(AGREEMENT) --agreement-label "$(AGREEMENT_LABEL)"
 
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus layout
+signoff: stimulus layout model
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,0 +1,42 @@
+* sawrx preamp gm at VDDIO 3.0, 3.3 and 3.6 V with IN and VREF at 1.0 V
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/sawrx_preamp.spice
+
+* SUPPLIES
+* The preamp, the bias and the level-up have their own VDDIO sources, as in
+* the gm bench, so that each supply can be stepped.
+vpreamp VDDIO_PREAMP 0 {vddio}
+vbias VDDIO_BIAS 0 {vddio}
+vlevel VDDIO_LEVEL 0 {vddio}
+vcore VDD 0 {vdd}
+vpd PD 0 0
+
+* RECEIVER FRONT END
+xlevel PD PDH PDHB VDDIO_LEVEL VDD 0 sawrx_pdlvl
+xbias PDH PDHB BP BPC BN BNC VDDIO_BIAS VDDIO_BIAS 0 sawrx_bias
+xdut IN VREF PRE BP BPC PDH PDHB VDDIO_PREAMP 0 sawrx_preamp
+
+* INPUTS
+vin IN 0 dc @VREF@ ac 0.5
+vref VREF 0 dc @VREF@ ac 0.5 180
+
+* PRE HOLD
+ehold hold 0 xdut.mirror 0 1
+lhold hold PRE 1
+chold PRE short 1
+vshort short 0 0
+
+.control
+foreach supply 3.0 3.3 3.6
+  alter vpreamp dc = $supply
+  alter vbias dc = $supply
+  alter vlevel dc = $supply
+  op
+  ac lin 1 1meg 1meg
+  let gm_us = mag(i(vshort))*1e6
+  echo "gm_$supply = $&gm_us"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Defaults marked "tt fit" come from `signoff sim signoff/sawrx.toml model --corner tt`
+// on 2026-12-25, with the extracted pair and bias and the other blocks as schematics.
+// The model bench fits them again at every corner.
+
+module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
+    inout in, vref, pd, out, vddio, vdd, vss;
+    electrical in, vref, pd, out, vddio, vdd, vss;
+    electrical pre, gain, bias;
+
+    // PREAMP
+    parameter real gm_nominal = 701.79e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
+    parameter real gm_slope = 0.010868;                             // share of gm per volt of VDDIO, tt fit
+    parameter real input_offset = -0.5e-3;                          // V of IN - VREF at the trip, tt fit
+    parameter real tail_current = 160e-6 from (0:inf);              // A, the preamp tail at tt
+    parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
+    parameter real rise_capacitance = 109.74e-15 from (0:inf);      // F on PRE while OUT rises, tt fit
+    parameter real fall_capacitance = 148.17e-15 from (0:inf);      // F on PRE while OUT falls, tt fit
+    parameter real window = 0.3 from (0:inf);                       // V, full width of the PRE clamp
+    parameter real clamp_conductance = 10e-3 from (0:inf);          // S beyond the window
+    parameter real clamp_knee = 10e-3 from (0:inf);                 // V
+
+    // GAIN STAGE
+    parameter real gain_knee = 20e-3 from (0:inf);                  // V of PRE for tanh(1)
+    parameter real gain_overdrive = 3.0 from (1:inf);               // target level, in units of the stage clamp
+    parameter real rise_time_constant = 2.4766e-9 from (0:inf);     // s, tt fit
+    parameter real fall_time_constant = 2.3352e-9 from (0:inf);     // s, tt fit
+    parameter real stage_clamp = 100.0 from (0:inf);                // clamp slope against the pole's
+    parameter real edge_knee = 0.05 from (0:inf);
+
+    // OUTPUT STAGE
+    parameter real output_knee = 0.1 from (0:inf);
+    parameter real output_resistance = 1e3 from (0:inf);            // ohm into the flip-flop input
+
+    // POWER-DOWN AND WAKE-UP
+    parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
+    parameter real wake_time_constant = 4.6319e-9 from (0:inf);     // s, tt fit
+
+    real supply, enable, gm, overdrive, drive, half, clamp, charging, capacitance;
+    real target, rising, time_constant, stop, level;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 30.0)
+                softplus = x;
+            else
+                softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    analog begin
+        supply = V(vdd, vss);
+
+        // BIAS STATE
+        enable = 0.5*(1.0 - tanh((V(pd, vss) - 0.5*supply)/pd_knee));
+        I(bias) <+ (V(bias) - enable)/wake_time_constant;
+        I(bias) <+ ddt(V(bias));
+
+        // PREAMP
+        // While the bias is low the stage is pulled to its low side, as the
+        // power-down switches hold PRE at the level that means OUT low.
+        gm = gm_nominal*(1.0 + gm_slope*(V(vddio, vss) - 3.3));
+        overdrive = V(in, vref) - input_offset;
+        drive = V(bias)*tail_current*tanh(gm*overdrive/tail_current) - (1.0 - V(bias))*tail_current;
+        half = 0.5*window;
+        clamp = clamp_conductance*clamp_knee*(softplus((V(pre) - half)/clamp_knee)
+                - softplus((-V(pre) - half)/clamp_knee));
+
+        // PRE is written as dV/dt = I/C, because C follows the direction of the drive.
+        charging = 0.5*(1.0 + tanh(drive/(0.05*tail_current)));
+        capacitance = charging*rise_capacitance + (1.0 - charging)*fall_capacitance;
+        I(pre) <+ (V(pre)/preamp_resistance + clamp - drive)/capacitance;
+        I(pre) <+ ddt(V(pre));
+
+        // GAIN STAGE
+        // The stage heads for three times its clamp level and stops at the
+        // clamp, so every edge starts from the same level, as CSO does.
+        target = gain_overdrive*tanh(V(pre)/gain_knee);
+        rising = 0.5*(1.0 + tanh((target - V(gain))/edge_knee));
+        time_constant = rising*rise_time_constant + (1.0 - rising)*fall_time_constant;
+        stop = stage_clamp*edge_knee*(softplus((V(gain) - 1.0)/edge_knee) - softplus((-V(gain) - 1.0)/edge_knee));
+        I(gain) <+ (V(gain) - target + stop)/time_constant;
+        I(gain) <+ ddt(V(gain));
+
+        // OUTPUT STAGE
+        level = supply*enable*0.5*(1.0 + tanh(V(gain)/output_knee));
+        I(out, vss) <+ (V(out, vss) - level)/output_resistance;
+    end
+endmodule

@@ -1,0 +1,70 @@
+// Wake-up sequencer that drives the sawrx power-down pin and flags when OUT can be trusted.
+
+`timescale 1ns / 1ps
+
+module sawrx_wake #(
+    // WAKE_CYCLES times the clock period must lie between 25.4 ns (twice the
+    // 12.7 ns worst wake-up on transistors) and the 100 ns guaranteed by the
+    // specification. The default of 32 gives 80 ns at 400 MHz.
+    parameter int WAKE_CYCLES = 32
+) (
+    input  logic clk,
+    input  logic rst_n,     // asynchronous assert, synchronised release
+    input  logic wake_req,  // asynchronous level, high asks for the receiver on
+    output logic pd,        // to the receiver's PD, high while powered down
+    output logic rdy        // OUT is valid, registered on clk
+);
+
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES + 1);
+
+    // RESET RELEASE
+    // The reset asserts at once and releases two clock edges later, so PD
+    // is forced high without a clock and every register leaves reset together.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // REQUEST SYNCHRONISER
+    logic [1:0] request_sync;
+    logic       request;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            request_sync <= 2'b00;
+        else
+            request_sync <= {request_sync[0], wake_req};
+
+    assign request = request_sync[1];
+
+    // POWER-DOWN AND WAKE COUNT
+    // PD rises and RDY falls on the same edge, so RDY is never high
+    // while the receiver is powered down.
+    logic [COUNT_BITS-1:0] count;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            pd    <= 1'b1;
+            rdy   <= 1'b0;
+            count <= '0;
+        end else if (!request) begin
+            pd    <= 1'b1;
+            rdy   <= 1'b0;
+            count <= '0;
+        end else begin
+            pd <= 1'b0;
+            if (!pd && !rdy) begin
+                if (count == COUNT_BITS'(WAKE_CYCLES - 1))
+                    rdy <= 1'b1;
+                else
+                    count <= count + 1'b1;
+            end
+        end
+
+endmodule

@@ -1,0 +1,340 @@
+"""Fit of the receiver's Verilog-A model to transistor runs at one corner, and its comparison with them."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import eye, fit
+from .prbs import pwl_line
+from .waves import MeasureError, crossings, fail, read_columns, report, run_folder, supply_volts, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "bench" / "model"
+VREF = 1.0
+FITTED_OVERDRIVES = (0.05, 0.2)
+CHECKED_OVERDRIVE = 0.1
+SWEPT_OVERDRIVES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.5)
+SUPPLIES = (3.0, 3.3, 3.6)
+MODEL_BITS = 1016
+SETTLE = 20e-9
+
+# STARTING POINT OF THE FIT
+START = {"rise_capacitance": 0.2e-12, "fall_capacitance": 0.2e-12,
+         "rise_time_constant": 2.5e-9, "fall_time_constant": 2.5e-9}
+WAKE_START = 5e-9
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+
+
+class Corner:
+    """The corner that signoff runs this command at, from its environment."""
+
+    def __init__(self, environment=os.environ):
+        self.folder = run_folder()
+        self.name = environment.get("SIGNOFF_CORNER", "")
+        self.vdd = supply_volts()
+        self.files = {}
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            path = Path(environment.get(key, ""))
+            if not environment.get(key) or not path.is_file():
+                raise MeasureError(f"{key} is {environment.get(key, '')!r}, not a file")
+            self.files[key] = path
+        if not self.name:
+            raise MeasureError("SIGNOFF_CORNER is not set")
+
+
+def fixture(model):
+    """The test fixture of bench/fixture.sp with its includes dropped, around transistors or the model."""
+    lines = [line for line in (ROOT / "bench" / "fixture.sp").read_text().splitlines()
+             if not line.lower().startswith(".include")]
+    receivers = [index for index, line in enumerate(lines) if line.split()[:1] == ["xdut"]]
+    if len(receivers) != 1:
+        raise MeasureError(f"bench/fixture.sp holds {len(receivers)} xdut lines, one expected")
+    if model:
+        lines[receivers[0]] = "Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel"
+    return "\n".join(lines)
+
+
+def receiver(parameters):
+    """The receiver's own lines: the levels above the leaves, or the model card."""
+    if parameters is None:
+        return "\n".join(f".include {ROOT / 'spice' / name}" for name in ("sawrx.spice", "sawrx_preamp.spice"))
+    words = [f"+ {name}={value:.6g}" for name, value in sorted(parameters.items())]
+    return "\n".join([".model rxmodel sawrx_model"] + words)
+
+
+def simulate(corner, template, name, parameters=None, fields=None):
+    """Write a deck from a template in bench/model, run it, and return ngspice's output."""
+    text = (TEMPLATES / template).read_text()
+    values = {"HEADER": corner.files["SIGNOFF_HEADER"], "NETLIST": corner.files["SIGNOFF_NETLIST"],
+              "ROOT": ROOT, "VREF": VREF, "WAVES": f"{name}.txt",
+              "RECEIVER": receiver(parameters), "FIXTURE": fixture(parameters is not None)}
+    values.update(fields or {})
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text:
+        raise MeasureError(f"{template}: a field is left unfilled")
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    waves = corner.folder / f"{name}.txt"
+    if waves.exists():
+        waves.unlink()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True,
+                                text=True, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"{name}: ngspice did not run: {error}") from None
+    output = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(output)
+    problem = SIMULATOR_ERROR.search(output)
+    if result.returncode or problem:
+        reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
+        raise MeasureError(f"{name}: ngspice failed ({reason}), see {name}.log")
+    return output
+
+
+def printed(output, names, deck):
+    """The figures named in ngspice's output, each of which must be there."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{deck}: no {', '.join(missing)} in the output")
+    return {name: found[name.lower()] for name in names}
+
+
+def edge_delays(time, pad, out, vref, half):
+    """Delay of each output edge from the pad crossing VREF to OUT crossing half, as the tpd bench times it."""
+    delays = {}
+    for edge, direction in (("rise", 1), ("fall", -1)):
+        inputs = crossings(time, pad, vref, direction)
+        if not inputs:
+            raise MeasureError(f"the pad never crosses VREF on its {edge}")
+        outputs = [moment for moment in crossings(time, out, half, direction) if moment > inputs[0]]
+        if not outputs:
+            raise MeasureError(f"OUT never follows the pad's {edge}")
+        delays[edge] = outputs[0] - inputs[0]
+    return delays
+
+
+def wake_time(time, pd, out, vdd):
+    """From PD falling through VDD/2 to the last rise of OUT through 90 % of VDD, as the wake bench times it."""
+    falls = crossings(time, pd, vdd / 2, -1)
+    rises = crossings(time, out, 0.9 * vdd, 1)
+    if not falls or not rises or rises[-1] < falls[0]:
+        raise MeasureError("OUT never rises after PD falls")
+    if out[-1] < 0.9 * vdd:
+        raise MeasureError(f"OUT ends at {out[-1]:.3g} V, below 90 % of VDD")
+    return rises[-1] - falls[0]
+
+
+# TRANSISTOR AND MODEL RUNS
+
+def delays_at(corner, overdrive, parameters=None):
+    name = f"{'model' if parameters else 'transistor'}_tpd_{round(overdrive * 1e3)}mv"
+    simulate(corner, "tpd.sp", name, parameters, {"OVERDRIVE": overdrive})
+    columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(inpad)", "v(out)"])
+    return edge_delays(columns["time"], columns["v(inpad)"], columns["v(out)"], VREF, corner.vdd / 2)
+
+
+def delay_table(corner, overdrives, parameters=None):
+    """{"rise": {overdrive: s}, "fall": {...}}."""
+    table = {edge: {} for edge in fit.EDGES}
+    for overdrive in overdrives:
+        for edge, delay in delays_at(corner, overdrive, parameters).items():
+            table[edge][overdrive] = delay
+    return table
+
+
+def transistor_gm(corner):
+    names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
+    values = printed(simulate(corner, "gm.sp", "transistor_gm"), names, "transistor_gm")
+    return {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, names)}
+
+
+def offset(corner, parameters=None):
+    name = f"{'model' if parameters else 'transistor'}_offset"
+    dut = "Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel" if parameters else "xdut IN VREF PD OUT VDDIO VDD 0 sawrx"
+    return printed(simulate(corner, "offset.sp", name, parameters, {"DUT": dut}), ["offset_mv"], name)["offset_mv"] * 1e-3
+
+
+def wake_run(corner, name, parameters=None):
+    simulate(corner, "wake.sp", name, parameters)
+    columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(pd)", "v(out)"])
+    return columns, wake_time(columns["time"], columns["v(pd)"], columns["v(out)"], corner.vdd)
+
+
+def prbs_run(corner, name, bits, parameters=None):
+    pattern = pwl_line(bits, eye.START, eye.INTERVAL, eye.EDGE)
+    stop = eye.START + len(bits) * eye.INTERVAL
+    simulate(corner, "prbs.sp", name, parameters, {"PATTERN": pattern, "STOP": f"{stop:.6g}"})
+    columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(out)"])
+    return columns, eye.measure_eye(columns["time"], columns["v(out)"], corner.vdd / 2, bits,
+                                    eye.START, eye.INTERVAL, SETTLE)
+
+
+# FIT
+
+def model_gm(parameters, supply):
+    return parameters["gm_nominal"] * (1 + parameters["gm_slope"] * (supply - 3.3))
+
+
+def fit_model(corner):
+    """Transistor figures, fitted parameters and the model's figures at this corner."""
+    transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES + (CHECKED_OVERDRIVE,)),
+                  "gm": transistor_gm(corner), "offset": offset(corner)}
+    transistor["wake_waves"], transistor["wake"] = wake_run(corner, "transistor_wake")
+
+    gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
+    parameters = {"gm_nominal": gm_nominal, "gm_slope": gm_slope, "input_offset": transistor["offset"],
+                  "wake_time_constant": WAKE_START}
+    parameters.update(START)
+    fitted = {edge: {overdrive: transistor["delays"][edge][overdrive] for overdrive in FITTED_OVERDRIVES}
+              for edge in fit.EDGES}
+    parameters, _, delay_runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial),
+                                               fitted, parameters)
+
+    def model_wake(time_constant):
+        return wake_run(corner, "model_wake", dict(parameters, wake_time_constant=time_constant))[1]
+
+    first = max(transistor["wake"] / 2, 0.2e-9)
+    parameters["wake_time_constant"], _, wake_runs = fit.fit_one(model_wake, transistor["wake"], first)
+    model = {"delays": delay_table(corner, (CHECKED_OVERDRIVE,), parameters), "runs": delay_runs + wake_runs,
+             "offset": offset(corner, parameters)}
+    model["wake_waves"], model["wake"] = wake_run(corner, "model_wake", parameters)
+    return transistor, parameters, model
+
+
+def figures(corner, transistor, parameters, model, model_eye):
+    errors = {edge: abs(model["delays"][edge][CHECKED_OVERDRIVE] / transistor["delays"][edge][CHECKED_OVERDRIVE] - 1) * 100
+              for edge in fit.EDGES}
+    result = {"tpd_error_pct": max(errors.values()),
+              "rise_error_pct": errors["rise"], "fall_error_pct": errors["fall"]}
+    for edge in fit.EDGES:
+        for overdrive, delay in sorted(transistor["delays"][edge].items()):
+            result[f"transistor_{edge}_{round(overdrive * 1e3)}mv_ns"] = delay * 1e9
+        result[f"model_{edge}_{round(CHECKED_OVERDRIVE * 1e3)}mv_ns"] = model["delays"][edge][CHECKED_OVERDRIVE] * 1e9
+    # The model's gm is its own equation, since its preamp current is internal.
+    for supply, gm in transistor["gm"].items():
+        result[f"transistor_gm_{round(supply * 10)}_us"] = gm * 1e6
+        result[f"model_gm_{round(supply * 10)}_us"] = model_gm(parameters, supply) * 1e6
+    result.update({
+        "transistor_offset_mv": transistor["offset"] * 1e3,
+        "model_offset_mv": model["offset"] * 1e3,
+        "transistor_wake_ns": transistor["wake"] * 1e9,
+        "model_wake_ns": model["wake"] * 1e9,
+        "gm_nominal_us": parameters["gm_nominal"] * 1e6,
+        "gm_slope_pct_per_v": parameters["gm_slope"] * 100,
+        "input_offset_mv": parameters["input_offset"] * 1e3,
+        "rise_capacitance_ff": parameters["rise_capacitance"] * 1e15,
+        "fall_capacitance_ff": parameters["fall_capacitance"] * 1e15,
+        "rise_time_constant_ns": parameters["rise_time_constant"] * 1e9,
+        "fall_time_constant_ns": parameters["fall_time_constant"] * 1e9,
+        "wake_time_constant_ns": parameters["wake_time_constant"] * 1e9,
+        "model_runs": model["runs"],
+        "eye_dj_ui": model_eye["dj_ui"],
+        "eye_width_ui": model_eye["width_ui"],
+        "eye_height_pct": model_eye["height_v"] / corner.vdd * 100,
+        "eye_errors": model_eye["errors"],
+    })
+    return result
+
+
+# AGREEMENT TABLES
+
+def write_table(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def agreement(corner, transistor, parameters, model, prbs_waves, model_eye):
+    """The tables of the datasheet's plots for this corner, in its run folder."""
+    name = corner.name
+    extra = tuple(overdrive for overdrive in SWEPT_OVERDRIVES if overdrive not in transistor["delays"]["rise"])
+    transistor_delays = delay_table(corner, extra)
+    for edge in fit.EDGES:
+        transistor_delays[edge].update(transistor["delays"][edge])
+    model_delays = delay_table(corner, SWEPT_OVERDRIVES, parameters)
+    write_table(corner.folder / "overdrive.csv", ["corner", "overdrive_mv", "edge", "transistor_ns", "model_ns"],
+                [[name, round(overdrive * 1e3), edge, f"{transistor_delays[edge][overdrive] * 1e9:.5g}",
+                  f"{model_delays[edge][overdrive] * 1e9:.5g}"]
+                 for overdrive in SWEPT_OVERDRIVES for edge in fit.EDGES])
+
+    write_table(corner.folder / "gm.csv", ["corner", "vddio_v", "transistor_us", "model_us"],
+                [[name, supply, f"{gm * 1e6:.5g}", f"{model_gm(parameters, supply) * 1e6:.5g}"]
+                 for supply, gm in transistor["gm"].items()])
+
+    rows = []
+    fall = crossings(transistor["wake_waves"]["time"], transistor["wake_waves"]["v(pd)"], corner.vdd / 2, -1)[0]
+    model_waves = model["wake_waves"]
+    step, moment = 0.1e-9, 0.0
+    while fall + moment <= min(transistor["wake_waves"]["time"][-1], model_waves["time"][-1]):
+        rows.append([name, f"{moment * 1e9:.4g}",
+                     f"{value_at(transistor['wake_waves']['time'], transistor['wake_waves']['v(pd)'], fall + moment):.5g}",
+                     f"{value_at(transistor['wake_waves']['time'], transistor['wake_waves']['v(out)'], fall + moment):.5g}",
+                     f"{value_at(model_waves['time'], model_waves['v(out)'], fall + moment):.5g}"])
+        moment += step
+    write_table(corner.folder / "wake.csv", ["corner", "time_ns", "pd_v", "transistor_out_v", "model_out_v"], rows)
+
+    eye_rows = [[name, "model", f"{position:.4f}", f"{level:.5g}"] for position, level in
+                eye.fold(prbs_waves["time"], prbs_waves["v(out)"], eye.START, eye.INTERVAL, SETTLE, model_eye["phase_s"])]
+    if name == "tt":
+        bits = eye.prbs7(eye.SHORT_BITS)
+        waves, short_eye = prbs_run(corner, "transistor_prbs", bits)
+        eye_rows += [[name, "transistor", f"{position:.4f}", f"{level:.5g}"] for position, level in
+                     eye.fold(waves["time"], waves["v(out)"], eye.START, eye.INTERVAL, SETTLE, short_eye["phase_s"])]
+    write_table(corner.folder / "eye.csv", ["corner", "source", "time_ui", "out_v"], eye_rows)
+
+
+def merge(runs, target):
+    """Join each corner's tables under runs into one table of each name in target."""
+    target.mkdir(parents=True, exist_ok=True)
+    for table in ("overdrive.csv", "gm.csv", "wake.csv", "eye.csv"):
+        found = sorted(runs.rglob(table))
+        if not found:
+            raise MeasureError(f"no {table} under {runs}")
+        header, rows = None, []
+        for path in found:
+            with open(path, newline="") as handle:
+                lines = list(csv.reader(handle))
+            if not lines or (header and lines[0] != header):
+                raise MeasureError(f"{path}: its header differs from the other corners'")
+            header = lines[0]
+            rows += lines[1:]
+        write_table(target / table, header, rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sawrx_meas.model")
+    parser.add_argument("--agreement", action="store_true", help="also write the agreement tables of this corner")
+    parser.add_argument("--merge", nargs=2, type=Path, metavar=("RUNS", "TARGET"),
+                        help="join the corners' tables found under RUNS into TARGET, and simulate nothing")
+    args = parser.parse_args(argv)
+    try:
+        if args.merge:
+            merge(*args.merge)
+            return 0
+        corner = Corner()
+        transistor, parameters, model = fit_model(corner)
+        prbs_waves, model_eye = prbs_run(corner, "model_prbs", eye.prbs7(MODEL_BITS), parameters)
+        result = figures(corner, transistor, parameters, model, model_eye)
+        if args.agreement:
+            agreement(corner, transistor, parameters, model, prbs_waves, model_eye)
+    except MeasureError as error:
+        return fail(error)
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

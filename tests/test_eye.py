@@ -1,0 +1,127 @@
+import pytest
+
+from helpers import write_columns
+from sawrx_meas import eye
+from sawrx_meas.waves import MeasureError, read_columns
+
+INTERVAL, START, SETTLE, SWING = 2.5e-9, 5e-9, 20e-9, 1.2
+
+
+def output(bits, rise_delay, fall_delay, low=0.0, high=SWING, weak=(), step=10e-12, edge=60e-12):
+    """A receiver output that follows bit k from START + k UI plus its edge's delay.
+
+    Bits listed in weak stop a third of the swing short of their level.
+    """
+    corners = [(0.0, high if bits[0] else low)]
+    for index in range(1, len(bits)):
+        level = high if bits[index] else low
+        if index in weak:
+            level = high - (high - low) / 3 if bits[index] else low + (high - low) / 3
+        if level != corners[-1][1]:
+            moment = START + index * INTERVAL + (rise_delay if level > corners[-1][1] else fall_delay)
+            corners += [(moment - edge / 2, corners[-1][1]), (moment + edge / 2, level)]
+    end = START + len(bits) * INTERVAL
+    corners.append((end, corners[-1][1]))
+    time, values, index, sample = [], [], 0, 0.0
+    while sample <= end:
+        while corners[index + 1][0] < sample:
+            index += 1
+        (first, before), (last, after) = corners[index], corners[index + 1]
+        values.append(before if last == first else before + (after - before) * (sample - first) / (last - first))
+        time.append(sample)
+        sample += step
+    return time, values
+
+
+def test_prbs7_has_period_127_and_64_ones():
+    bits = eye.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:8] == [1, 1, 1, 1, 1, 1, 1, 0]
+
+
+def test_equal_edges_give_no_jitter_and_a_full_eye():
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 0.9e-9)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["dj_ui"] == pytest.approx(0, abs=0.005)
+    assert result["width_ui"] == pytest.approx(1, abs=0.005)
+    assert result["height_v"] == pytest.approx(SWING, rel=1e-3)
+    assert result["errors"] == 0
+    assert result["latency"] == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(0.9e-9, 1.15e-9), (1.15e-9, 0.9e-9)])
+def test_edge_delay_difference_is_the_jitter(rise, fall):
+    bits = eye.prbs7(127)
+    time, values = output(bits, rise, fall)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["dj_ui"] == pytest.approx(0.1, abs=0.005)
+    assert result["width_ui"] == pytest.approx(0.9, abs=0.005)
+
+
+def test_jitter_straddling_the_grid_is_not_wrapped():
+    bits = eye.prbs7(127)
+    time, values = output(bits, 2.45e-9, 2.6e-9)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["dj_ui"] == pytest.approx(0.06, abs=0.005)
+    assert result["latency"] == 1
+
+
+def test_weak_bits_close_the_height():
+    bits = eye.prbs7(127)
+    weak = [index for index in range(20, 120) if bits[index] != bits[index - 1]][:3]
+    time, values = output(bits, 0.9e-9, 0.9e-9, weak=weak)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["height_v"] == pytest.approx(SWING / 3, rel=0.01)
+    assert result["errors"] == 0
+
+
+def test_a_wrong_bit_closes_the_eye():
+    bits = eye.prbs7(127)
+    sent = list(bits)
+    sent[60] ^= 1
+    time, values = output(sent, 0.9e-9, 0.9e-9)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["errors"] == 1
+    assert result["height_v"] <= 0
+
+
+def test_a_flat_output_fails():
+    time = [index * 1e-11 for index in range(40000)]
+    with pytest.raises(MeasureError):
+        eye.measure_eye(time, [0.0] * len(time), SWING / 2, eye.prbs7(127), START, INTERVAL, SETTLE)
+
+
+def test_fold_places_crossings_at_half_and_one_and_a_half_ui():
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 0.9e-9)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    folded = eye.fold(time, values, START, INTERVAL, SETTLE, result["phase_s"])
+    near_half = [level for position, level in folded if abs(position - 0.5) < 0.01]
+    centre = [level for position, level in folded if abs(position - 1.0) < 0.02]
+    assert all(0.2 * SWING < level < 0.8 * SWING for level in near_half if level not in (0.0, SWING))
+    assert all(level in (0.0, SWING) for level in centre)
+
+
+def test_post_script_reports_the_eye(tmp_path, monkeypatch, capsys):
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 1.15e-9)
+    write_columns(tmp_path / "eye.txt", ["time", "v(out)"], [time, values])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert eye.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dj_ui"]) == pytest.approx(0.1, abs=0.005)
+    assert float(printed["height_pct"]) == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("text", [None, "time v(out)\n0 0\n", "time v(out)\n0 0\n1e-9 oops\n2e-9 0\n"])
+def test_post_script_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch, text):
+    if text is not None:
+        (tmp_path / "eye.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert eye.main([]) == 1
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "eye.txt", ["time", "v(out)"])

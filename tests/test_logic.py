@@ -1,0 +1,117 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sawrx_meas import logic
+from sawrx_meas.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "logic"
+NAMES = ["failures", "bits", "wakes", "wake_ns"]
+SUMMARY = {"failures": 2, "bits": 176, "wakes": 3, "wake_ns": 80}
+
+# RTL slips
+EARLY = ("COUNT_BITS'(WAKE_CYCLES - 1)", "COUNT_BITS'(WAKE_CYCLES - 2)")
+RDY_KEPT = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n            count <= '0;\n        end else begin",
+            "            pd    <= 1'b1;\n            count <= '0;\n        end else begin")
+RDY_UNRESET = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n            count <= '0;\n        end else if",
+               "            pd    <= 1'b1;\n            count <= '0;\n        end else if")
+SHORT_WAKE = ("parameter int WAKE_CYCLES = 32", "parameter int WAKE_CYCLES = 3")
+PD_RELEASED = ("        if (!reset_n) begin\n            pd    <= 1'b1;", "        if (!reset_n) begin\n            pd    <= 1'b0;")
+
+
+def project(folder, slip=None):
+    """A copy of the RTL, the testbench and the model in folder, with one RTL slip."""
+    for name in ["rtl", "bench/logic", "model"]:
+        shutil.copytree(ROOT / name, folder / name)
+    if slip:
+        path = folder / logic.RTL
+        text = path.read_text()
+        assert text.count(slip[0]) == 1
+        path.write_text(text.replace(*slip))
+    run = folder / "run"
+    run.mkdir()
+    return folder, run
+
+
+def test_figures_are_read_whatever_their_order():
+    text = (CASES / "summary.txt").read_text()
+    shuffled = "\n".join(reversed(text.splitlines()))
+    for source in (text, shuffled):
+        assert logic.read_figures(source, NAMES, "summary") == SUMMARY
+
+
+def test_figures_among_simulator_noise_are_read():
+    text = "Reference value :  9.26e-08\n" + (CASES / "summary.txt").read_text() + "No. of Data Rows : 91185\n"
+    assert logic.read_figures(text, ["failures"], "log")["failures"] == 2
+
+
+@pytest.mark.parametrize("text", [
+    "failures = 0\nbits = 176\nwakes = 3\n",
+    "failures = none\nbits = 176\nwakes = 3\nwake_ns = 80\n",
+    "failures = 0\nfailures = 0\nbits = 176\nwakes = 3\nwake_ns = 80\n",
+    "failures = nan\nbits = 176\nwakes = 3\nwake_ns = 80\n",
+    "",
+])
+def test_missing_garbled_or_doubled_figures_fail(text):
+    with pytest.raises(MeasureError):
+        logic.read_figures(text, NAMES, "summary")
+
+
+def test_sequencer_passes_its_testbench(tmp_path):
+    figures = logic.bench(*project(tmp_path), 120)
+    assert {name: figures[name] for name in NAMES} == {"failures": 0, "bits": 176, "wakes": 3, "wake_ns": 80}
+    assert 0 < figures["settle_ns"] < 25.4
+
+
+def test_rdy_one_cycle_early_is_caught(tmp_path):
+    figures = logic.bench(*project(tmp_path, EARLY), 120)
+    assert figures["failures"] == 3
+    assert figures["wake_ns"] == 77.5
+
+
+def test_rdy_left_high_at_power_down_is_caught(tmp_path):
+    assert logic.bench(*project(tmp_path, RDY_KEPT), 120)["failures"] > 0
+
+
+def test_pd_released_in_reset_is_caught(tmp_path):
+    assert logic.bench(*project(tmp_path, PD_RELEASED), 120)["failures"] > 0
+
+
+def test_rdy_before_out_settles_is_caught(tmp_path):
+    root, run = project(tmp_path, SHORT_WAKE)
+    assert logic.bench(root, run, 120)["failures"] > 0
+    early = logic.read_figures((run / "logic_bench.txt").read_text(), ["early_rdy"], "summary")["early_rdy"]
+    assert early >= 3
+
+
+def test_reset_test_passes_the_sequencer(tmp_path):
+    figures = logic.reset_test(*project(tmp_path), 60)
+    assert figures["unknown_outputs"] == 0
+    assert figures["samples"] > 7000
+
+
+def test_reset_test_catches_an_unreset_output(tmp_path):
+    assert logic.reset_test(*project(tmp_path, RDY_UNRESET), 60)["unknown_outputs"] > 0
+
+
+def test_missing_model_fails(tmp_path):
+    root, run = project(tmp_path)
+    (root / logic.MODEL).unlink()
+    with pytest.raises(MeasureError):
+        logic.bench(root, run, 60)
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    root, run = project(tmp_path)
+    (root / logic.RTL).write_text("module sawrx_wake(;\n")
+    with pytest.raises(MeasureError):
+        logic.reset_test(root, run, 60)
+
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main(["--root", str(ROOT)]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,90 @@
+# sawrx Verilog-A model
+
+`sawrx.va` holds `sawrx_model`, a continuous-time model of the receiver for OpenVAF. It has no events, so it runs in any ngspice transient beside transistors. `make model` compiles it into `build/model/sawrx.osdi`, which the `[spice]` section of `signoff/sawrx.toml` loads into every run.
+
+```
+.model rxmodel sawrx_model
+Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | data, draws no current |
+| vref | input | reference, draws no current |
+| pd | input | power-down, read against VDD/2 |
+| out | output | 0 to VDD through `output_resistance` |
+| vddio | supply | sets the preamp gm, draws no current |
+| vdd | supply | the output level and the PD threshold |
+| vss | ground | |
+
+## Equations
+
+The model keeps the receiver's three stages and its bias as internal states.
+
+- The preamp is a transconductor limited at the tail current, `tail_current * tanh(gm * (V(in, vref) - input_offset) / tail_current)`, into a capacitance on PRE. PRE is clamped to a window of 0.3 V, as the transistors clamp it, so every edge starts from the window's edge and the preamp's delay falls as 1/overdrive. The capacitance is taken by the direction of the drive (`rise_capacitance`, `fall_capacitance`), because the transistors' falling delay grows faster at low overdrive than the rising one.
+- gm follows VDDIO as `gm_nominal * (1 + gm_slope * (V(vddio) - 3.3))`.
+- The gain stage is a tanh of PRE that drives a pole towards three times its clamp level and is clamped there. Its time constants (`rise_time_constant`, `fall_time_constant`) set the fixed part of the delay, and the clamp leaves no memory of earlier bits, as the clamped CSO does.
+- The output stage is a tanh of the gain stage between VSS and VDD behind 1 kohm, gated by PD.
+- The bias state rises to 1 with `wake_time_constant` when PD falls and decays when PD rises. It scales the preamp's drive, and while it is low the preamp is pulled to its low side, so OUT stays low during wake-up with IN low and is held at VSS while PD is high.
+
+## Parameters
+
+| Parameter | Default | Set by |
+|---|---|---|
+| gm_nominal | 701.79 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
+| gm_slope | 1.087 %/V | fit, the same gm readings |
+| input_offset | -0.5 mV | fit, offset from DC sweeps of IN |
+| rise_capacitance, fall_capacitance | 109.7 fF, 148.2 fF | fit, delay at 50 and 200 mV overdrive |
+| rise_time_constant, fall_time_constant | 2.477 ns, 2.335 ns | fit, the same delays |
+| wake_time_constant | 4.632 ns | fit, wake-up time |
+| tail_current | 160 uA | the preamp tail at tt |
+| window | 0.3 V | the PRE clamp |
+| preamp_resistance, clamp_conductance, clamp_knee | 100 kohm, 10 mS, 10 mV | fixed |
+| gain_knee, gain_overdrive, stage_clamp, edge_knee | 20 mV, 3, 100, 0.05 | fixed |
+| output_knee, output_resistance, pd_knee | 0.1, 1 kohm, 30 mV | fixed |
+
+The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt` (2026-12-25, extracted pair and bias, other blocks as schematics).
+
+## Fit
+
+The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corner on every run and shares nothing with the other benches. It simulates the transistors through the netlist that signoff hands it, with the levels above the leaves and the fixture of `bench/fixture.sp` (pads, 50 ohm source, flip-flop load):
+
+- delay at 50, 100 and 200 mV overdrive about VREF = 1.0 V, both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
+- preamp gm at VDDIO 3.0, 3.3 and 3.6 V, as in the gm bench
+- offset from DC sweeps of IN up and down, as in the offset bench
+- wake-up time of one receiver with IN high, as in the wake bench.
+
+gm and its slope come from a least-squares line, and the offset is taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 200 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The 100 mV delay is never fitted, and its larger error over the two edges is `model.tpd_error_pct`. A failed simulation or a fit that does not close within its count stops the bench with an error.
+
+The same run then sends 1016 bits of PRBS-7 at 400 Mb/s, 200 mV either side of VREF with 100 ps edges, through the fixture into the fitted model. `sawrx_meas/eye.py` folds the OUT crossings at VDD/2 on the bit grid. DJ is their peak-to-peak spread, the eye width is 1 UI less the DJ, and the eye height is the lowest sampled one less the highest sampled zero at the eye's centre. The `eye` bench does the same on transistors for 127 bits at tt.
+
+The PRBS runs use a 100 ps step limit. On a 200 ns piece at tt the DJ read 0.0385 UI against 0.0373 UI with a 10 ps limit, at a fifth of the run time.
+
+## Results
+
+Model bench, `signoff sim signoff/sawrx.toml model`, one corner each, 2026-12-25. Transistor figures are from the extracted pair and bias with the other blocks as schematics, and model figures from the fitted model with the same fixture.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| transistor rise at 100 mV | 0.937 ns | 1.085 ns | 0.851 ns |
+| model rise at 100 mV | 0.933 ns | 1.100 ns | 0.835 ns |
+| transistor fall at 100 mV | 1.005 ns | 1.117 ns | 0.945 ns |
+| model fall at 100 mV | 0.978 ns | 1.095 ns | 0.914 ns |
+| tpd_error_pct (at most 15 %) | 2.64 % | 1.91 % | 3.28 % |
+| wake-up, transistors and model | 7.82 ns | 12.62 ns | 5.47 ns |
+| model DJ, 1016 bits | 0.0063 UI | 0.0163 UI | 0.0167 UI |
+| model eye height | 100 % of VDD | 100 % of VDD | 100 % of VDD |
+
+The agreement run (`make agreement`, same day) gave the same figures at the three corners. Between 50 and 200 mV both edges agree within 3.3 % at every corner. Above 200 mV the transistors' rising delay grows again (0.942 ns at 500 mV at tt, 1.207 ns at slow) while the model's keeps falling, so at 500 mV the model's rise is short by 15.5 % at tt, 20.4 % at slow and 6.6 % at fast, and its fall long by 8 to 9 %. The likely cause, not checked, is the pair's common source, which must slew up by the overdrive on the tail current before the VREF side takes the current. The model is therefore fitted and judged for overdrives up to 200 mV.
+
+The transistor eye at tt (`eye` bench, 127 bits) reads 0.0111 UI of DJ and 100 % of VDD. The model's DJ is lower, because its stages settle fully within a bit while the transistors keep a little memory.
+
+## Planted fault
+
+`tests/faults/lshift_load_length.patch` draws the level shifter's load with l=1.3u in place of 0.13u. In `signoff run signoff/sawrx.toml --only faults` (2026-12-25) the rising delay at 100 mV grows from 0.937 to 1.526 ns at tt, and the fitted model follows it (tpd_error_pct 3.10 % at tt, 2.25 % at slow, 3.19 % at fast). Its DJ reaches 0.302 UI at tt, 0.291 UI at slow and 0.373 UI at fast against at most 0.017 UI on the clean copy, so `model_eye_dj` fails at every corner.
+
+## Agreement tables
+
+`make agreement` runs the fit at tt, slow and fast from `sweeps/agreement.toml` and writes, for the datasheet's plots, `build/agreement/overdrive.csv` (delay at 50 to 500 mV, both edges), `gm.csv`, `wake.csv` (OUT from PD falling, IN high) and `eye.csv` (the folded model PRBS at each corner and the transistor PRBS at tt). It is not part of CI.
