@@ -103,7 +103,7 @@ test:
 
 signoff: stimulus layout model
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	@rows=$$(grep -v '^#' signoff/pending; test $$? -le 1) || exit 1; echo "$${rows:-none}"
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test rules signoff

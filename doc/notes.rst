@@ -262,3 +262,106 @@ Mismatch
   twice the length and width gave 1.387 ns rising (s16_shiftl, the longer
   load adds capacitance on X), and the clamp sink at 1/4 um instead of
   0.5/2 um gave 1.291 ns (s16_sink). Neither is in the circuit.
+
+Verilog-A model and its fit
+---------------------------
+
+- The first long model PRBS (1016 bits of PRBS-7, 2.54 us, pads kept, step
+  limit 10 ps) took about 7 minutes at tt (model bench, first tt run), most of
+  it in the two pad cells. A 200 ns piece of the same deck with a 20 ps
+  step and a 100 ps step limit ran in 7.3 s against 34 s, and its DJ read
+  0.0385 UI against 0.0373 UI. The long PRBS and the transistor eye deck now
+  both use that step limit, and the whole model bench takes about 3.8
+  minutes at tt.
+- With one PRE capacitance for both edges the model missed the falling
+  delay at 100 mV by 5.8 % at tt (rise 3.2 %), because the transistors' fall
+  delay grows faster towards 50 mV (26.1 ps V in 1/overdrive against 18.8 ps V
+  for the rise). The model now takes its PRE capacitance from the direction of
+  the preamp's drive, and each edge is fitted on its own. The next tt run
+  read 0.29 % on the rise and 2.52 % on the fall.
+- The first gain stage was a plain pole towards its tanh target. Its memory
+  of earlier bits gave the model 0.0325 UI of DJ on 1016 bits at tt, against
+  0.0111 UI on 127 bits of transistors at tt (eye bench), and 0.072 UI at
+  slow. A slew-limited stage (rate tanh((target - x)/k)/T) left the
+  operating point singular at the gain node, because Newton ran away where
+  the rate saturates (the node read 1e11 in a bare operating point). An
+  algebraic limit with a 2 % linear share converged alone, but behind the
+  pads the transient operating point then failed with 'timestep too small'.
+  The stage is now a pole towards three times its clamp level with a
+  softplus clamp, as PRE has, so every edge starts from the clamp. Its DJ
+  reads 0.0063 UI at tt and 0.0163 UI at slow, and tpd_error_pct 2.64 % and
+  1.91 %.
+- Above 200 mV the transistors' rising delay grows again, to 0.942 ns at
+  500 mV at tt and 1.207 ns at slow (agreement run, extracted core), while
+  the model's keeps falling. At 500 mV the model's rise is short by 15.5 %
+  at tt, 20.4 % at slow and 6.6 % at fast. Below 200 mV both edges agree
+  within 3.3 %. Not mended: the model is fitted and judged up to 200 mV, and
+  the cause (probably the pair's common source slewing up on the tail
+  current) was not checked.
+
+Wake-up sequencer and flow
+--------------------------
+
+- The plan's WAKE_CYCLES of 44 gives 110 ns at 400 MHz, past the 100 ns
+  wake-up that the specification guarantees, so RDY would come after the
+  time that a user may rely on. The count must lie between 25.4 ns (twice the
+  12.7 ns worst wake-up on transistors, slow, VDDIO 3.0 V, extracted core)
+  and 100 ns. The default is 32 cycles (80 ns), which holds both bounds for
+  clocks from 320 MHz to 1.26 GHz.
+- The first flow run stopped in synthesis because the flow looks for Yosys
+  and OpenROAD beside its own folder, which a copy in a run folder does not
+  have. The script now passes YOSYS_EXE, OPENROAD_EXE and OPENSTA_EXE from
+  PATH and stops if one is missing.
+- Synthesis then missed platforms/common/lcu_kogge_stone.v, because the copy
+  held only the Makefile, scripts and util. The copy now links the platforms
+  folder (570 MB, read only) instead of copying it.
+- ABC got a clock period of 0 ps, because the platform reads the period from
+  a line "set clk_period" or a "-period NUMBER" in the SDC, and ours used a
+  variable of another name. The SDC now sets clk_period.
+- OpenSTA's worst_slack_cmd returns seconds (9.88e-10 for 0.988 ns), which
+  the first bench printed as ns. The STA script formats slack in the
+  library's time unit (ns) with format_time.
+- The Icarus reset test counted every sample as unknown, with PD at 1 and RDY
+  at 0. Icarus 13.0 returns 1 for $isunknown on a concatenation of two known
+  variables ({1'b1, 1'b0}), though not on either alone. The test checks the
+  reduction XOR of the outputs against 'x instead, and a copy of the RTL
+  whose RDY is not reset shows 20 unknown samples.
+- ngspice writes its "Reference value" progress lines without a line break,
+  so the first line that vvp printed through d_cosim was glued to one of
+  them. The testbench writes its figures to a file of its own
+  (logic_bench.txt in the run folder).
+- A power-down while waking, a request during reset and a reset from
+  operation all pass on the first run. Four RTL slips were planted in
+  working copies of the RTL, and each is caught. RDY one cycle early
+  gives 3 failures (the wake count, once per wake-up), RDY not cleared at
+  power-down 51 and PD reset to 0 gives 32 in the logic bench, and RDY not
+  reset gives 20 unknown samples in the reset test.
+- A core drawn as 100 um square came out 99.8 um by 94.5 um, because the
+  floorplan snaps its corners inward to the sites and rows (IFP-0028). The
+  core is now drawn from 20 to 126 um and comes out 105.6 um by 102.1 um,
+  which the power ring needs. Setup slack moved from 0.988 to 1.014 ns
+  (working flow runs sim_flow4 and sim_flow5).
+- The clean run of the fault check (working run run_faults, logic bench
+  at 17:05) counted 83 failures: 80 wrong bits, all OUT high where 0 was
+  sent, and RDY early at all 3 wake-ups because OUT never matched 8 bits in
+  a row. That run compiled model/sawrx.va between two edits of its fit. With
+  the model as it stood at 17:06 the bench passes again (0 failures, working
+  run sim_logic6), and the sequencer was not changed. The bench
+  therefore also flags a receiver model that misses its data.
+
+Datasheet
+---------
+
+- signoff writes "schematic" in the netlist column of values.csv, and "met on
+  the schematic" in table.md, for every row of ``signoff/sawrx.toml``,
+  although its benches simulate the extracted sawrx_pair and sawrx_bias. It
+  does so whenever any block of a bench has no layout (clean-clone CI run of
+  commit 4d32388). The generator reads the run's ``netlists/`` folder, where
+  an extracted cell is ``CELL.spice`` and a schematic one
+  ``CELL.schematic.spice``, and gives these rows the source "extracted core".
+- The first delay plot (7 by 3 inches at 100 dpi) came to 63 kB against about
+  60 kB, from made-up agreement tables. At 6.4 by 2.8 inches with the PNG
+  optimised it is 53 kB.
+- The agreement writer folds the eye and sorts its points by position, so
+  the rows of eye.csv are no longer in time order and a line plot zig-zags
+  across the eye. The eye is drawn as points.
