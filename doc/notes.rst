@@ -348,6 +348,48 @@ Wake-up sequencer and flow
   the model as it stood at 17:06 the bench passes again (0 failures, working
   run sim_logic6), and the sequencer was not changed. The bench
   therefore also flags a receiver model that misses its data.
+- A reset that waits for a clock edge passed both RTL benches. With the
+  asynchronous clear taken out of ``reset_sync``, the logic bench gave 0
+  failures and the reset test 0 unknown outputs (review run
+  syncrelease), because both sampled only just after clock edges
+  and the clock ran through every reset. The reset test now also asserts
+  rst_n 20 times from operation at a random phase, with the clock stopped for
+  every other one, and checks PD high and RDY low 1 ps after each of the 22
+  falls of rst_n. A wrong known level counts into logic.failures and an
+  unknown one into logic.unknown_outputs. The same copy now gives
+  failures = 21 and unknown_outputs = 1 (the power-up reset, with PD still
+  unknown 1 ps after rst_n falls), and misses logic_bench and logic_reset
+  (run sim_tree_syncrelease, RTL and the receiver model at tt).
+- A missing request synchroniser passed the logic bench, with 0 failures in
+  180 bits (review run mutants/nosync), because the bench accepted either
+  level of PD for 3 cycles after a request edge. The bench now checks at
+  each of the 4 request edges that move PD that PD has kept its level at the
+  first clock edge after it and has changed by the third, and fails if it
+  checked any other number of edges. With ``request = wake_req`` it gives
+  failures = 4 (all 4 at the first clock edge) and misses logic_bench (run
+  sim_tree_nosync).
+- WAKE_CYCLES was not bounded at elaboration. With 8, Icarus built a
+  sequencer whose RDY rose 20 ns after PD fell (review run props). The RTL
+  now has a CLOCK_PERIOD_PS parameter (2500, the SDC's clk_period) and stops
+  elaboration with an error when WAKE_CYCLES times CLOCK_PERIOD_PS lies
+  outside 25.4 to 100 ns. Icarus refuses 8, 10 and 41 cycles and a 5000 ps
+  period with 32 cycles, and takes 11, 40 and 20 cycles at 5000 ps (pytest
+  in tests/test_logic.py). Yosys stops on 8 as well (run elab). With 0,
+  Icarus prints the bound's error and then still aborts on its own cast
+  assertion.
+- The logic bench's test of RDY rising before OUT settles used WAKE_CYCLES
+  = 3, which the bound now refuses. Its RTL slip now compares the count
+  with 2 instead, so RDY still rises 3 cycles after PD falls, and the test
+  still sees early_rdy at every wake-up.
+- After the new bound, the planted fault_logic patch applied with an offset
+  of 5 lines. Its hunk header now matches, ``patch -p1 --dry-run`` applies it
+  cleanly in a copy, and the logic bench still gives failures = 3 and
+  wake_ns = 77.5 on it (run sim_tree_fault).
+- The routed sequencer is unchanged by the bound (43 cells after synthesis,
+  as in run sim_flow6). Setup slack is 1.014 ns, hold slack 0.0733 ns, with
+  0 routing violations and 0 gate-level unknown outputs, and the gate-level
+  reset test gives reset_failures = 0 in 22 resets (run flow, routed
+  netlist).
 
 Datasheet
 ---------

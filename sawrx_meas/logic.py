@@ -16,7 +16,7 @@ DECK = "bench/logic/logic.sp"
 MODEL = "model/sawrx.va"
 
 BENCH_FIGURES = ["failures", "bits", "wakes", "wake_ns", "settle_ns"]
-RESET_FIGURES = ["unknown_outputs", "samples"]
+RESET_FIGURES = ["unknown_outputs", "samples", "reset_failures", "resets"]
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -89,6 +89,8 @@ def reset_test(root, folder, timeout):
     figures = read_figures(text, RESET_FIGURES, folder / "vvp_reset.log")
     if figures["samples"] < 1:
         raise MeasureError("the reset test judged no sample")
+    if figures["resets"] < 1:
+        raise MeasureError("the reset test judged no reset")
     return figures
 
 
@@ -103,7 +105,11 @@ def main(argv=None):
         figures.update(reset_test(args.root, folder, args.timeout))
     except MeasureError as error:
         return fail(error)
-    report({name: figures[name] for name in ["failures", "unknown_outputs", "bits", "wakes", "wake_ns", "settle_ns"]})
+
+    # A reset that waits for a clock edge fails the testbench's row.
+    figures["failures"] += figures["reset_failures"]
+    names = ["failures", "unknown_outputs", "reset_failures", "bits", "wakes", "wake_ns", "settle_ns"]
+    report({name: figures[name] for name in names})
     return 0
 
 

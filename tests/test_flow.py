@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,7 +6,15 @@ import pytest
 from sawrx_meas import flow
 from sawrx_meas.waves import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def test_sdc_clock_matches_the_rtl_period():
+    sdc = re.findall(r"^set clk_period (\S+)$", (ROOT / "flow/sawrx_wake.sdc").read_text(), re.MULTILINE)
+    rtl = re.findall(r"parameter int CLOCK_PERIOD_PS = (\d+)", (ROOT / "rtl/sawrx_wake.sv").read_text())
+    assert len(sdc) == 1 and len(rtl) == 1
+    assert round(float(sdc[0]) * 1000) == int(rtl[0])
 
 
 def test_slack_lines_are_read():

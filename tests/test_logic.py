@@ -18,8 +18,11 @@ RDY_KEPT = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n           
             "            pd    <= 1'b1;\n            count <= '0;\n        end else begin")
 RDY_UNRESET = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n            count <= '0;\n        end else if",
                "            pd    <= 1'b1;\n            count <= '0;\n        end else if")
-SHORT_WAKE = ("parameter int WAKE_CYCLES = 32", "parameter int WAKE_CYCLES = 3")
+SHORT_WAKE = ("COUNT_BITS'(WAKE_CYCLES - 1)", "COUNT_BITS'(2)")
 PD_RELEASED = ("        if (!reset_n) begin\n            pd    <= 1'b1;", "        if (!reset_n) begin\n            pd    <= 1'b0;")
+RESET_ON_CLOCK = ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)",
+                  "    always_ff @(posedge clk)\n        if (!rst_n)")
+NO_SYNC = ("assign request = request_sync[1];", "assign request = wake_req;")
 
 
 def project(folder, slip=None):
@@ -95,6 +98,54 @@ def test_reset_test_passes_the_sequencer(tmp_path):
 
 def test_reset_test_catches_an_unreset_output(tmp_path):
     assert logic.reset_test(*project(tmp_path, RDY_UNRESET), 60)["unknown_outputs"] > 0
+
+
+def test_reset_test_passes_every_reset(tmp_path):
+    figures = logic.reset_test(*project(tmp_path), 60)
+    assert figures["reset_failures"] == 0
+    assert figures["resets"] == 22
+
+
+def test_reset_that_waits_for_a_clock_is_caught(tmp_path):
+    figures = logic.reset_test(*project(tmp_path, RESET_ON_CLOCK), 60)
+    assert figures["reset_failures"] == 21
+    assert figures["unknown_outputs"] == 1
+
+
+def test_missing_request_synchroniser_is_caught(tmp_path):
+    root, run = project(tmp_path, NO_SYNC)
+    assert logic.bench(root, run, 120)["failures"] == 4
+    latency = logic.read_figures((run / "logic_bench.txt").read_text(), ["wrong_latency"], "summary")
+    assert latency["wrong_latency"] == 4
+
+
+def test_reset_failures_count_as_testbench_failures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "run_folder", lambda: tmp_path)
+    monkeypatch.setattr(logic, "bench", lambda *_: {"failures": 1, "bits": 176, "wakes": 3, "wake_ns": 80, "settle_ns": 7.5})
+    monkeypatch.setattr(logic, "reset_test", lambda *_: {"unknown_outputs": 0, "samples": 11869, "reset_failures": 2, "resets": 22})
+    assert logic.main(["--root", str(ROOT)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 3" in lines
+    assert "reset_failures = 2" in lines
+    assert "unknown_outputs = 0" in lines
+
+
+@pytest.mark.parametrize("parameters, refused", [
+    (["WAKE_CYCLES=8"], True),
+    (["WAKE_CYCLES=10"], True),
+    (["WAKE_CYCLES=11"], False),
+    (["WAKE_CYCLES=40"], False),
+    (["WAKE_CYCLES=41"], True),
+    (["CLOCK_PERIOD_PS=5000"], True),
+    (["WAKE_CYCLES=20", "CLOCK_PERIOD_PS=5000"], False),
+    ([], False),
+])
+def test_wake_time_is_bounded_at_elaboration(tmp_path, parameters, refused):
+    options = [f"-Psawrx_wake.{parameter}" for parameter in parameters]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "wake.vvp"), "-s", "sawrx_wake", *options,
+                             str(ROOT / logic.RTL)], capture_output=True, text=True)
+    assert (result.returncode != 0) == refused
+    assert ("outside 25.4 to 100 ns" in result.stdout + result.stderr) == refused
 
 
 def test_missing_model_fails(tmp_path):

@@ -16,6 +16,7 @@ module sawrx_wake_bench (
     localparam int  SETTLED_BITS = 8;    // longer than the longest PRBS-7 run
     localparam time CHECK_DELAY = 10;    // after the clock edge, ahead of any IN edge at OUT
     localparam int  WAKES = 3;           // full wake-ups in the sequence below
+    localparam int  LATENCIES = 4;       // request edges that move PD in the sequence below
     localparam time END = 900000;
 
     logic clk = 1'b0;
@@ -67,6 +68,11 @@ module sawrx_wake_bench (
     int  wake_time = 0;
     int  wrong_pd = 0;
     int  wrong_wakes = 0;
+    int  wrong_latency = 0;
+    int  latencies = 0;
+    int  edges_after_request = 0;
+    logic latency_armed = 1'b0;
+    logic pd_at_request;
     int  unknown = 0;
     int  bits = 0;
     int  wakes = 0;
@@ -87,10 +93,17 @@ module sawrx_wake_bench (
             $display("logic: fail at %0t ps: %s", $time, what);
     endtask
 
-    always @(wake_req) request_changed = $time;
+    // A request edge that must move PD arms the latency check.
+    always @(wake_req) begin
+        request_changed = $time;
+        edges_after_request = 0;
+        pd_at_request = pd;
+        latency_armed = rst_n && $time - released > RELEASE_CYCLES * PERIOD && wake_req === pd;
+    end
     always @(posedge rst_n) released = $time;
 
     always @(posedge clk) begin
+        edges_after_request++;
         #CHECK_DELAY;
 
         if (!rst_n && pd !== 1'b1)
@@ -119,6 +132,18 @@ module sawrx_wake_bench (
         end
         if (pd_before && !pd)
             pd_fell = $time - CHECK_DELAY;
+
+        // Request latency
+        // The two-stage synchroniser holds PD at the first clock edge after a
+        // request edge, and the PD register moves it at the third.
+        if (latency_armed && edges_after_request == 1 && pd !== pd_at_request)
+            fault(wrong_latency, "PD moved at the first clock edge after the request");
+        if (latency_armed && edges_after_request == 3) begin
+            latencies++;
+            latency_armed = 1'b0;
+            if (pd === pd_at_request)
+                fault(wrong_latency, "PD not moved by the third clock edge after the request");
+        end
 
         // RDY rising
         if (rdy && !rdy_before) begin
@@ -155,6 +180,8 @@ module sawrx_wake_bench (
         #END;
         if (wakes != WAKES)
             fault(wrong_wakes, $sformatf("%0d wake-ups instead of %0d", wakes, WAKES));
+        if (latencies != LATENCIES)
+            fault(wrong_latency, $sformatf("%0d request latencies checked instead of %0d", latencies, LATENCIES));
         summary = $fopen("logic_bench.txt", "w");
         $fdisplay(summary, "failures = %0d", failures);
         $fdisplay(summary, "pd_in_reset = %0d", pd_in_reset);
@@ -164,6 +191,8 @@ module sawrx_wake_bench (
         $fdisplay(summary, "wake_time = %0d", wake_time);
         $fdisplay(summary, "wrong_pd = %0d", wrong_pd);
         $fdisplay(summary, "wrong_wakes = %0d", wrong_wakes);
+        $fdisplay(summary, "wrong_latency = %0d", wrong_latency);
+        $fdisplay(summary, "latencies = %0d", latencies);
         $fdisplay(summary, "unknown = %0d", unknown);
         $fdisplay(summary, "bits = %0d", bits);
         $fdisplay(summary, "wakes = %0d", wakes);

@@ -1,20 +1,22 @@
-// Icarus reset test of the wake-up sequencer, counting unknown outputs once reset has asserted.
+// Icarus reset test of the wake-up sequencer, counting unknown outputs and late resets.
 
 `timescale 1ps / 1ps
 
 module sawrx_wake_reset;
 
     localparam time PERIOD = 2500;
-    localparam int  CYCLES = 4000;
+    localparam int  CYCLES = 6000;
+    localparam int  RESETS = 20;  // resets from operation, half of them with the clock stopped
 
     logic clk = 1'b0;
+    logic clock_on = 1'b1;
     logic rst_n;
     logic wake_req;
     logic pd, rdy;
 
     sawrx_wake dut (.clk(clk), .rst_n(rst_n), .wake_req(wake_req), .pd(pd), .rdy(rdy));
 
-    always #(PERIOD / 2) clk = !clk;
+    always #(PERIOD / 2) if (clock_on) clk = !clk;
 
     // STIMULUS
     // The request is unknown until the reset has asserted, and again during a
@@ -42,11 +44,30 @@ module sawrx_wake_reset;
         repeat (40) begin
             #(PERIOD * (1 + $urandom(seed) % 60) + 700) wake_req = !wake_req;
         end
+
+        // RESETS FROM OPERATION
+        // Each reset falls at a random phase once RDY is high. Every other
+        // one stops the clock first, so only the asynchronous clear can raise PD.
+        for (int reset = 0; reset < RESETS; reset++) begin
+            wake_req = 1'b1;
+            #(PERIOD * 2 + 400) rst_n = 1'b1;
+            #(PERIOD * (50 + $urandom(seed) % 10) + $urandom(seed) % PERIOD);
+            if (reset % 2) begin
+                clock_on = 1'b0;
+                #(PERIOD * 2 + $urandom(seed) % PERIOD);
+            end
+            rst_n = 1'b0;
+            #(PERIOD * 4);
+            clock_on = 1'b1;
+        end
+        rst_n = 1'b1;
     end
 
-    // CHECK
+    // CHECKS
     int unknown = 0;
     int samples = 0;
+    int late = 0;
+    int resets = 0;
 
     always @(clk) begin
         #1;
@@ -60,10 +81,27 @@ module sawrx_wake_reset;
         end
     end
 
+    // PD must rise and RDY fall with no clock edge after rst_n falls.
+    always @(negedge rst_n) begin
+        #1;
+        resets++;
+        if ((^{pd, rdy}) === 1'bx) begin
+            unknown++;
+            if (unknown <= 10)
+                $display("reset: pd = %b, rdy = %b 1 ps after rst_n fell at %0t ps", pd, rdy, $time);
+        end else if (pd !== 1'b1 || rdy !== 1'b0) begin
+            late++;
+            if (late <= 10)
+                $display("reset: pd = %b, rdy = %b 1 ps after rst_n fell at %0t ps", pd, rdy, $time);
+        end
+    end
+
     initial begin
         #(CYCLES * PERIOD);
         $display("unknown_outputs = %0d", unknown);
         $display("samples = %0d", samples);
+        $display("reset_failures = %0d", late);
+        $display("resets = %0d", resets);
         $finish;
     end
 
