@@ -298,6 +298,33 @@ Verilog-A model and its fit
   within 3.3 %. Not mended: the model is fitted and judged up to 200 mV, and
   the cause (probably the pair's common source slewing up on the tail
   current) was not checked.
+- The first run of the stepped delay deck stopped with "Cannot compute
+  substitute" at the test fixture's VREF source, because the fixture reads
+  the parameter vref and the new deck did not define it. The deck now sets
+  vref as the single-overdrive deck does (model bench, tt, working run).
+- The stepped deck times 100, 300 and 500 mV in one 90 ns run. On
+  transistors it matches the single-overdrive decks of the agreement run
+  within 0.1 % (rise at tt: 0.8448 against 0.8454 ns at 300 mV, 0.9411
+  against 0.9418 ns at 500 mV), and the 100 mV delays are unchanged
+  (0.9372 and 1.0049 ns). It adds about 20 s to the bench at tt, which now
+  takes 4.0 min on one thread.
+- At 500 mV the model's rising delay is short by 15.4 % at tt, 20.4 % at
+  slow and 7.9 % at fast (tpd_500_error_pct). No row holds it. At 300 mV the
+  worse edge is off by 3.8 %, 6.9 % and 3.5 %, held by model_tpd_300.
+- The model's gm read from PRE for a DC step of IN about its trip is 0.07 %
+  below the fitted line at every corner, because the PRE clamp draws a small
+  share of the preamp current. A copy of the model that reads VDD in place of
+  VDDIO in its gm line gives 685.3 uS at every VDDIO at tt, 2.67 % from the
+  transistors' 704.1 uS at 3.6 V, so model_gm fails on it. A copy with the
+  sign of input_offset swapped reads +0.5 mV against -0.5 mV, so
+  model_offset fails on it at tt (standalone decks, working runs).
+- In the model bench at tt on patched copies of the tree (candidate patches
+  kept outside the project), the VDD slip gives gm_difference_pct 2.67 %
+  and the swapped offset sign offset_difference_mv 1.0 mV, so model_gm and
+  model_offset fail, and model_defaults fails on both (2.30 % and 2.86 %).
+  The level-shifter fault still fails model_eye_dj (0.302 UI) and also
+  model_defaults (120 %, the offset moving from -0.5 to +0.1 mV)
+  (runs fault_model_gm_supply, fault_model_offset_sign and fault_tt).
 
 Wake-up sequencer and flow
 --------------------------

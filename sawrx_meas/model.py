@@ -17,6 +17,9 @@ TEMPLATES = ROOT / "bench" / "model"
 VREF = 1.0
 FITTED_OVERDRIVES = (0.05, 0.2)
 CHECKED_OVERDRIVE = 0.1
+STEPPED_OVERDRIVES = (0.1, 0.3, 0.5)
+STEP_PERIOD = 30e-9
+GM_STEP = 0.2e-3
 SWEPT_OVERDRIVES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.5)
 SUPPLIES = (3.0, 3.3, 3.6)
 MODEL_BITS = 1016
@@ -28,6 +31,7 @@ START = {"rise_capacitance": 0.2e-12, "fall_capacitance": 0.2e-12,
 WAKE_START = 5e-9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)")
 SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
@@ -111,6 +115,65 @@ def printed(output, names, deck):
     return {name: found[name.lower()] for name in names}
 
 
+def defaults(path=ROOT / "model" / "sawrx.va"):
+    """The parameter defaults typed into the Verilog-A model, {name: value}."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = PARAMETER.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{path}: {name} is declared twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: the default of {name} is {value!r}, not a number") from None
+    if not found:
+        raise MeasureError(f"{path}: holds no parameter")
+    return found
+
+
+def default_drift(parameters, typed):
+    """Largest relative difference, in %, between fitted parameters and the typed defaults."""
+    drifts = []
+    for name, value in parameters.items():
+        if name not in typed:
+            raise MeasureError(f"the model has no default for {name}")
+        if typed[name] == 0:
+            raise MeasureError(f"the default of {name} is zero, so its drift has no scale")
+        drifts.append(abs(value / typed[name] - 1) * 100)
+    if not drifts:
+        raise MeasureError("no fitted parameter to compare with the defaults")
+    return max(drifts)
+
+
+def step_pattern(overdrives, vref=VREF, period=STEP_PERIOD):
+    """PWL source with one rise and one fall at each overdrive in turn, and the stop time of the deck.
+
+    The low level steps to the next overdrive before that overdrive's rise, so every edge swings
+    symmetrically about VREF as in the single-overdrive deck.
+    """
+    points = []
+    for index, overdrive in enumerate(overdrives):
+        start = index * period
+        low, high = vref - overdrive, vref + overdrive
+        points += [(start + (0.1e-9 if index else 0), low), (start + 10e-9, low), (start + 10.1e-9, high),
+                   (start + 20e-9, high), (start + 20.1e-9, low), (start + period, low)]
+    words = " ".join(f"{moment * 1e9:.4f}n {level:.6g}" for moment, level in points)
+    return f"vdata data_source 0 pwl({words})", len(overdrives) * period
+
+
+def window(columns, start, stop):
+    """The samples of each column with start <= time < stop."""
+    kept = [index for index, moment in enumerate(columns["time"]) if start <= moment < stop]
+    return {key: [values[index] for index in kept] for key, values in columns.items()}
+
+
 def edge_delays(time, pad, out, vref, half):
     """Delay of each output edge from the pad crossing VREF to OUT crossing half, as the tpd bench times it."""
     delays = {}
@@ -145,6 +208,27 @@ def delays_at(corner, overdrive, parameters=None):
     return edge_delays(columns["time"], columns["v(inpad)"], columns["v(out)"], VREF, corner.vdd / 2)
 
 
+def stepped_delays(corner, parameters=None, overdrives=STEPPED_OVERDRIVES):
+    """Delays at several overdrives from one deck, {"rise": {overdrive: s}, "fall": {...}}."""
+    name = f"{'model' if parameters else 'transistor'}_tpd_steps"
+    pattern, stop = step_pattern(overdrives)
+    simulate(corner, "tpd_steps.sp", name, parameters, {"PATTERN": pattern, "STOP": f"{stop:.6g}"})
+    columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(inpad)", "v(out)"])
+    return stepped_table(columns, overdrives, VREF, corner.vdd / 2)
+
+
+def stepped_table(columns, overdrives, vref, half, period=STEP_PERIOD):
+    """Each overdrive's edge delays, timed within its own period of the stepped deck."""
+    table = {edge: {} for edge in fit.EDGES}
+    for index, overdrive in enumerate(overdrives):
+        piece = window(columns, index * period, (index + 1) * period)
+        if not piece["time"]:
+            raise MeasureError(f"no samples for {round(overdrive * 1e3)} mV overdrive")
+        for edge, delay in edge_delays(piece["time"], piece["v(inpad)"], piece["v(out)"], vref, half).items():
+            table[edge][overdrive] = delay
+    return table
+
+
 def delay_table(corner, overdrives, parameters=None):
     """{"rise": {overdrive: s}, "fall": {...}}."""
     table = {edge: {} for edge in fit.EDGES}
@@ -158,6 +242,21 @@ def transistor_gm(corner):
     names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
     values = printed(simulate(corner, "gm.sp", "transistor_gm"), names, "transistor_gm")
     return {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, names)}
+
+
+def measured_model_gm(corner, parameters, trip):
+    """The model's gm at each VDDIO from PRE across the preamp resistance for a DC step of IN about trip."""
+    resistance = parameters.get("preamp_resistance") or defaults().get("preamp_resistance")
+    if not resistance or resistance <= 0:
+        raise MeasureError("the model has no positive default for preamp_resistance")
+    fields = {"LOW": f"{trip - GM_STEP / 2:.6g}", "HIGH": f"{trip + GM_STEP / 2:.6g}", "STEP": f"{GM_STEP:.6g}",
+              "RESISTANCE": f"{resistance:.6g}"}
+    names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
+    values = printed(simulate(corner, "model_gm.sp", "model_gm", parameters, fields), names, "model_gm")
+    gm = {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, names)}
+    if min(gm.values()) <= 0:
+        raise MeasureError("model_gm: a gm reading is not positive")
+    return gm
 
 
 def offset(corner, parameters=None):
@@ -183,14 +282,12 @@ def prbs_run(corner, name, bits, parameters=None):
 
 # FIT
 
-def model_gm(parameters, supply):
-    return parameters["gm_nominal"] * (1 + parameters["gm_slope"] * (supply - 3.3))
-
-
 def fit_model(corner):
     """Transistor figures, fitted parameters and the model's figures at this corner."""
-    transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES + (CHECKED_OVERDRIVE,)),
-                  "gm": transistor_gm(corner), "offset": offset(corner)}
+    transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES), "gm": transistor_gm(corner),
+                  "offset": offset(corner)}
+    for edge, delays in stepped_delays(corner).items():
+        transistor["delays"][edge].update(delays)
     transistor["wake_waves"], transistor["wake"] = wake_run(corner, "transistor_wake")
 
     gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
@@ -207,28 +304,41 @@ def fit_model(corner):
 
     first = max(transistor["wake"] / 2, 0.2e-9)
     parameters["wake_time_constant"], _, wake_runs = fit.fit_one(model_wake, transistor["wake"], first)
-    model = {"delays": delay_table(corner, (CHECKED_OVERDRIVE,), parameters), "runs": delay_runs + wake_runs,
+    model = {"delays": stepped_delays(corner, parameters), "runs": delay_runs + wake_runs,
              "offset": offset(corner, parameters)}
+    model["gm"] = measured_model_gm(corner, parameters, model["offset"])
     model["wake_waves"], model["wake"] = wake_run(corner, "model_wake", parameters)
     return transistor, parameters, model
 
 
-def figures(corner, transistor, parameters, model, model_eye):
-    errors = {edge: abs(model["delays"][edge][CHECKED_OVERDRIVE] / transistor["delays"][edge][CHECKED_OVERDRIVE] - 1) * 100
-              for edge in fit.EDGES}
+def delay_errors(transistor, model, overdrive):
+    """Relative error of the model's delay at one overdrive, in %, for each edge."""
+    return {edge: abs(model[edge][overdrive] / transistor[edge][overdrive] - 1) * 100 for edge in fit.EDGES}
+
+
+def figures(corner, transistor, parameters, model, model_eye, typed=None):
+    errors = delay_errors(transistor["delays"], model["delays"], CHECKED_OVERDRIVE)
     result = {"tpd_error_pct": max(errors.values()),
               "rise_error_pct": errors["rise"], "fall_error_pct": errors["fall"]}
+    for overdrive in STEPPED_OVERDRIVES:
+        if overdrive != CHECKED_OVERDRIVE:
+            result[f"tpd_{round(overdrive * 1e3)}_error_pct"] = max(
+                delay_errors(transistor["delays"], model["delays"], overdrive).values())
     for edge in fit.EDGES:
         for overdrive, delay in sorted(transistor["delays"][edge].items()):
             result[f"transistor_{edge}_{round(overdrive * 1e3)}mv_ns"] = delay * 1e9
-        result[f"model_{edge}_{round(CHECKED_OVERDRIVE * 1e3)}mv_ns"] = model["delays"][edge][CHECKED_OVERDRIVE] * 1e9
-    # The model's gm is its own equation, since its preamp current is internal.
+        for overdrive, delay in sorted(model["delays"][edge].items()):
+            result[f"model_{edge}_{round(overdrive * 1e3)}mv_ns"] = delay * 1e9
     for supply, gm in transistor["gm"].items():
         result[f"transistor_gm_{round(supply * 10)}_us"] = gm * 1e6
-        result[f"model_gm_{round(supply * 10)}_us"] = model_gm(parameters, supply) * 1e6
+        result[f"model_gm_{round(supply * 10)}_us"] = model["gm"][supply] * 1e6
+    result["gm_difference_pct"] = max(abs(model["gm"][supply] / gm - 1) * 100 for supply, gm in transistor["gm"].items())
+    if corner.name == "tt":
+        result["default_drift_pct"] = default_drift(parameters, defaults() if typed is None else typed)
     result.update({
         "transistor_offset_mv": transistor["offset"] * 1e3,
         "model_offset_mv": model["offset"] * 1e3,
+        "offset_difference_mv": abs(model["offset"] - transistor["offset"]) * 1e3,
         "transistor_wake_ns": transistor["wake"] * 1e9,
         "model_wake_ns": model["wake"] * 1e9,
         "gm_nominal_us": parameters["gm_nominal"] * 1e6,
@@ -264,14 +374,17 @@ def agreement(corner, transistor, parameters, model, prbs_waves, model_eye):
     transistor_delays = delay_table(corner, extra)
     for edge in fit.EDGES:
         transistor_delays[edge].update(transistor["delays"][edge])
-    model_delays = delay_table(corner, SWEPT_OVERDRIVES, parameters)
+    model_delays = delay_table(corner, tuple(overdrive for overdrive in SWEPT_OVERDRIVES
+                                            if overdrive not in model["delays"]["rise"]), parameters)
+    for edge in fit.EDGES:
+        model_delays[edge].update(model["delays"][edge])
     write_table(corner.folder / "overdrive.csv", ["corner", "overdrive_mv", "edge", "transistor_ns", "model_ns"],
                 [[name, round(overdrive * 1e3), edge, f"{transistor_delays[edge][overdrive] * 1e9:.5g}",
                   f"{model_delays[edge][overdrive] * 1e9:.5g}"]
                  for overdrive in SWEPT_OVERDRIVES for edge in fit.EDGES])
 
     write_table(corner.folder / "gm.csv", ["corner", "vddio_v", "transistor_us", "model_us"],
-                [[name, supply, f"{gm * 1e6:.5g}", f"{model_gm(parameters, supply) * 1e6:.5g}"]
+                [[name, supply, f"{gm * 1e6:.5g}", f"{model['gm'][supply] * 1e6:.5g}"]
                  for supply, gm in transistor["gm"].items()])
 
     rows = []

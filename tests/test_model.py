@@ -115,3 +115,126 @@ def test_merge_fails_on_a_garbled_header(tmp_path):
     (tmp_path / "runs" / "slow" / "eye.csv").write_text("corner,when\nslow,1\n")
     with pytest.raises(MeasureError):
         model.merge(tmp_path / "runs", tmp_path / "out")
+
+
+# DEFAULTS OF THE VERILOG-A MODEL
+
+def test_defaults_read_the_typed_values():
+    typed = model.defaults()
+    assert typed["gm_nominal"] == pytest.approx(701.79e-6)
+    assert typed["input_offset"] == pytest.approx(-0.5e-3)
+    assert typed["preamp_resistance"] == pytest.approx(100e3)
+
+
+@pytest.mark.parametrize("text", [
+    "parameter real gm_nominal = 7O1.79e-6 from (0:inf);\n",
+    "parameter real gm_nominal = 1e-3;\nparameter real gm_nominal = 2e-3;\n",
+    "module sawrx_model(in);\nendmodule\n",
+])
+def test_defaults_fail_on_a_garbled_file(tmp_path, text):
+    (tmp_path / "sawrx.va").write_text(text)
+    with pytest.raises(MeasureError):
+        model.defaults(tmp_path / "sawrx.va")
+
+
+def test_defaults_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model.defaults(tmp_path / "sawrx.va")
+
+
+@pytest.mark.parametrize("first, second", [(1.03, 0.99), (0.99, 1.03)])
+def test_default_drift_takes_the_largest_in_either_order(first, second):
+    typed = {"rise_capacitance": 1e-13, "fall_time_constant": -2e-9}
+    fitted = {"rise_capacitance": first * 1e-13, "fall_time_constant": second * -2e-9}
+    assert model.default_drift(fitted, typed) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("typed", [{"gm_nominal": 7e-4}, {"gm_nominal": 7e-4, "input_offset": 0.0}])
+def test_default_drift_fails_without_a_usable_default(typed):
+    with pytest.raises(MeasureError):
+        model.default_drift({"gm_nominal": 7e-4, "input_offset": -5e-4}, typed)
+
+
+# STEPPED DELAY DECK
+
+def test_step_pattern_swings_each_overdrive_about_vref():
+    line, stop = model.step_pattern((0.1, 0.3), vref=1.0, period=30e-9)
+    assert stop == pytest.approx(60e-9)
+    words = line[line.index("(") + 1:line.index(")")].split()
+    points = [(float(words[index][:-1]) * 1e-9, float(words[index + 1])) for index in range(0, len(words), 2)]
+    assert [moment for moment, _ in points] == sorted(moment for moment, _ in points)
+    assert points[2] == (pytest.approx(10.1e-9), pytest.approx(1.1))
+    assert points[6] == (pytest.approx(30.1e-9), pytest.approx(0.7))
+    assert points[8] == (pytest.approx(40.1e-9), pytest.approx(1.3))
+    assert min(level for _, level in points) == pytest.approx(0.7)
+
+
+def test_stepped_table_times_each_overdrive_in_its_own_period():
+    levels = [(10e-9, False), (10e-9, True), (20e-9, False), (10e-9, True), (10e-9, False)]
+    time, pad = square(levels, step=10e-12, swing=0.4, edge=100e-12)
+    pad = [0.8 + value for value in pad]
+    # OUT rises 0.8 ns and falls 1.3 ns after the first pair of pad edges, then 0.6 and 0.9 ns.
+    out_levels = [(10.85e-9, False), (10.5e-9, True), (19.3e-9, False), (10.3e-9, True), (9e-9, False)]
+    _, out = square(out_levels, step=10e-12, swing=1.2, edge=0)
+    length = min(len(time), len(out))
+    columns = {"time": time[:length], "v(inpad)": pad[:length], "v(out)": out[:length]}
+    table = model.stepped_table(columns, (0.1, 0.3), 1.0, 0.6, period=30e-9)
+    assert table["rise"][0.1] == pytest.approx(0.8e-9, abs=15e-12)
+    assert table["fall"][0.1] == pytest.approx(1.3e-9, abs=15e-12)
+    assert table["rise"][0.3] == pytest.approx(0.6e-9, abs=15e-12)
+    assert table["fall"][0.3] == pytest.approx(0.9e-9, abs=15e-12)
+
+
+def test_stepped_table_fails_on_a_missing_period():
+    time, pad = square([(10e-9, False), (10e-9, True), (10e-9, False)], swing=0.4, edge=100e-12)
+    pad = [0.8 + value for value in pad]
+    _, out = square([(10.85e-9, False), (10.5e-9, True), (8.65e-9, False)], swing=1.2, edge=0)
+    length = min(len(time), len(out))
+    columns = {"time": time[:length], "v(inpad)": pad[:length], "v(out)": out[:length]}
+    assert model.stepped_table(columns, (0.1,), 1.0, 0.6, period=30e-9)["rise"][0.1] == pytest.approx(0.8e-9, abs=15e-12)
+    with pytest.raises(MeasureError):
+        model.stepped_table(columns, (0.1, 0.3), 1.0, 0.6, period=30e-9)
+
+
+# FIGURES
+
+def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 690e-6)):
+    delays = {edge: {0.05: 1.2e-9, 0.1: 1.0e-9, 0.2: 0.85e-9, 0.3: 0.8e-9, 0.5: 0.9e-9} for edge in ("rise", "fall")}
+    transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3, "wake": 7.8e-9}
+    model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in (0.1, 0.3, 0.5)} for edge in delays}
+    model_delays["rise"][0.3], model_delays["fall"][0.3] = rise_300, fall_300
+    measured = {"delays": model_delays, "gm": dict(zip((3.0, 3.3, 3.6), model_gm)), "offset": model_offset,
+                "wake": 7.8e-9, "runs": 5}
+    return transistor, measured
+
+
+FITTED = {"gm_nominal": 7.1e-4, "gm_slope": 0.01, "input_offset": -0.5e-3, "rise_capacitance": 1.1e-13,
+          "fall_capacitance": 1.5e-13, "rise_time_constant": 2.5e-9, "fall_time_constant": 2.3e-9,
+          "wake_time_constant": 4.6e-9}
+
+
+@pytest.mark.parametrize("rise_300, fall_300, model_gm, worst_gm", [
+    (0.88e-9, 0.76e-9, (707e-6, 702e-6, 690e-6), 14 / 704),
+    (0.76e-9, 0.88e-9, (686e-6, 702e-6, 711e-6), 14 / 700),
+])
+def test_figures_compare_model_and_transistors(rise_300, fall_300, model_gm, worst_gm):
+    transistor, measured = corner_results(rise_300, fall_300, 0.5e-3, model_gm)
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2})()
+    eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.2, "errors": 0}
+    result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed=dict(FITTED, gm_nominal=7e-4))
+    assert result["tpd_300_error_pct"] == pytest.approx(10.0)
+    assert result["tpd_500_error_pct"] == pytest.approx(0.0)
+    assert result["tpd_error_pct"] == pytest.approx(0.0)
+    assert result["gm_difference_pct"] == pytest.approx(worst_gm * 100)
+    assert result["model_gm_36_us"] == pytest.approx(model_gm[2] * 1e6)
+    assert result["offset_difference_mv"] == pytest.approx(1.0)
+    assert result["default_drift_pct"] == pytest.approx(10 / 7)
+
+
+def test_figures_leave_the_default_drift_to_tt():
+    transistor, measured = corner_results(0.8e-9, 0.8e-9, -0.5e-3)
+    corner = type("Corner", (), {"name": "slow", "vdd": 1.08})()
+    eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.08, "errors": 0}
+    result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
+    assert "default_drift_pct" not in result
+    assert result["offset_difference_mv"] == pytest.approx(0.0)

@@ -51,12 +51,30 @@ The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt
 
 The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corner on every run and shares nothing with the other benches. It simulates the transistors through the netlist that signoff hands it, with the levels above the leaves and the fixture of `bench/fixture.sp` (pads, 50 ohm source, flip-flop load):
 
-- delay at 50, 100 and 200 mV overdrive about VREF = 1.0 V, both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
+- delay at 50 and 200 mV overdrive about VREF = 1.0 V, both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
+- delay at 100, 300 and 500 mV overdrive, timed the same way in one deck that swings IN about VREF at each overdrive in turn (30 ns per overdrive, the low level stepped before each rise)
 - preamp gm at VDDIO 3.0, 3.3 and 3.6 V, as in the gm bench
 - offset from DC sweeps of IN up and down, as in the offset bench
 - wake-up time of one receiver with IN high, as in the wake bench.
 
-gm and its slope come from a least-squares line, and the offset is taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 200 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The 100 mV delay is never fitted, and its larger error over the two edges is `model.tpd_error_pct`. A failed simulation or a fit that does not close within its count stops the bench with an error.
+gm and its slope come from a least-squares line, and the offset is taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 200 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. A failed simulation or a fit that does not close within its count stops the bench with an error.
+
+The fitted model is then judged against the transistors in the same run:
+
+| Figure | Measured on the model | Row |
+|---|---|---|
+| `tpd_error_pct` | delay at 100 mV, worse edge, in the stepped deck | `model_tpd`, at most 15 % |
+| `tpd_300_error_pct` | delay at 300 mV, worse edge, in the stepped deck | `model_tpd_300`, at most 15 % |
+| `tpd_500_error_pct` | delay at 500 mV, worse edge, in the stepped deck | none, printed only |
+| `offset_difference_mv` | offset from the same DC sweeps of IN as the transistors | `model_offset`, at most 0.5 mV |
+| `gm_difference_pct` | gm at VDDIO 3.0, 3.3 and 3.6 V, worst supply | `model_gm`, at most 2 % |
+| `default_drift_pct` | largest relative difference of the tt fit from the defaults in `sawrx.va`, tt only | `model_defaults`, at most 2 % |
+
+The 100 mV delay lies almost on the line that the fit draws through 50 and 200 mV, so it mostly shows how far the transistors are from that line. The 300 mV delay is outside the fitted span, where the tail-current limit carries the model's delay. The 500 mV error is printed so that the known miss stays visible, and no row holds it.
+
+The model's gm is read on the model itself. Its preamp current flows only into the internal node PRE, so the `model_gm` deck steps IN by 0.2 mV about the model's own measured trip and divides the step of `v(nrx#pre)` by `preamp_resistance` (the value in the model card, else the default in `sawrx.va`). Centring the step on the trip keeps PRE within about 7 mV of zero, where the clamp draws under 0.1 % of the preamp current.
+
+The logic bench runs the model with the defaults typed into `sawrx.va`, so `model_defaults` fails at tt when a circuit change moves the fit by more than 2 %. The defaults must then be refitted from a tt run of this bench. The defaults are read from the `parameter real` lines of `sawrx.va`, and a missing, doubled or unreadable default stops the bench. Note that `input_offset` is judged by its relative difference as well, so at tt an offset moved by 0.01 mV from -0.5 mV already asks for a refit.
 
 The same run then sends 1016 bits of PRBS-7 at 400 Mb/s, 200 mV either side of VREF with 100 ps edges, through the fixture into the fitted model. `sawrx_meas/eye.py` folds the OUT crossings at VDD/2 on the bit grid. DJ is their peak-to-peak spread, the eye width is 1 UI less the DJ, and the eye height is the lowest sampled one less the highest sampled zero at the eye's centre. The `eye` bench does the same on transistors for 127 bits at tt.
 
@@ -73,17 +91,30 @@ Model bench, `signoff sim signoff/sawrx.toml model`, one corner each, 2026-12-25
 | transistor fall at 100 mV | 1.005 ns | 1.117 ns | 0.945 ns |
 | model fall at 100 mV | 0.978 ns | 1.095 ns | 0.914 ns |
 | tpd_error_pct (at most 15 %) | 2.64 % | 1.91 % | 3.28 % |
+| transistor rise at 300 mV | 0.845 ns | 1.052 ns | 0.722 ns |
+| model rise at 300 mV | 0.813 ns | 0.979 ns | 0.722 ns |
+| transistor fall at 300 mV | 0.791 ns | 0.908 ns | 0.727 ns |
+| model fall at 300 mV | 0.815 ns | 0.933 ns | 0.752 ns |
+| tpd_300_error_pct (at most 15 %) | 3.78 % | 6.93 % | 3.50 % |
+| tpd_500_error_pct (no row) | 15.4 % | 20.4 % | 7.86 % |
+| offset, transistors and model | -0.5 mV | -0.1 mV | -1.5 mV |
+| transistor gm at VDDIO 3.3 V | 701.7 uS | 643.9 uS | 757.9 uS |
+| model gm at VDDIO 3.3 V | 701.3 uS | 643.6 uS | 757.5 uS |
+| gm_difference_pct (at most 2 %) | 0.073 % | 0.072 % | 0.071 % |
+| default_drift_pct (at most 2 %, tt only) | 0.0045 % | | |
 | wake-up, transistors and model | 7.82 ns | 12.62 ns | 5.47 ns |
 | model DJ, 1016 bits | 0.0063 UI | 0.0163 UI | 0.0167 UI |
 | model eye height | 100 % of VDD | 100 % of VDD | 100 % of VDD |
 
-The agreement run (`make agreement`, same day) gave the same figures at the three corners. Between 50 and 200 mV both edges agree within 3.3 % at every corner. Above 200 mV the transistors' rising delay grows again (0.942 ns at 500 mV at tt, 1.207 ns at slow) while the model's keeps falling, so at 500 mV the model's rise is short by 15.5 % at tt, 20.4 % at slow and 6.6 % at fast, and its fall long by 8 to 9 %. The likely cause, not checked, is the pair's common source, which must slew up by the overdrive on the tail current before the VREF side takes the current. The model is therefore fitted and judged for overdrives up to 200 mV.
+The agreement run (`make agreement`, same day) gave the same figures at the three corners. Between 50 and 200 mV both edges agree within 3.3 % at every corner. Above 200 mV the transistors' rising delay grows again (0.942 ns at 500 mV at tt, 1.207 ns at slow) while the model's keeps falling, so at 500 mV the model's rise is short by 15.5 % at tt, 20.4 % at slow and 6.6 % at fast, and its fall long by 8 to 9 %. The likely cause, not checked, is the pair's common source, which must slew up by the overdrive on the tail current before the VREF side takes the current. The model is therefore fitted up to 200 mV and held to 15 % at 300 mV, and it is not held at 500 mV.
+
+The model's gm is 0.07 % below the fitted line at every corner, because the PRE clamp draws a small share of the preamp current in the gm deck. A copy of the model that reads VDD in place of VDDIO in its gm line reads 685.3 uS at every VDDIO at tt, 2.7 % from the transistors at 3.6 V, and a copy with the sign of `input_offset` swapped reads +0.5 mV against -0.5 mV. In the model bench at tt on patched copies, `model_gm` reads 2.67 % and `model_offset` 1.0 mV, so both fail, and `model_defaults` fails with them (2.30 % and 2.86 %).
 
 The transistor eye at tt (`eye` bench, 127 bits) reads 0.0111 UI of DJ and 100 % of VDD. The model's DJ is lower, because its stages settle fully within a bit while the transistors keep a little memory.
 
 ## Planted fault
 
-`tests/faults/lshift_load_length.patch` draws the level shifter's load with l=1.3u in place of 0.13u. In `signoff run signoff/sawrx.toml --only faults` (2026-12-25) the rising delay at 100 mV grows from 0.937 to 1.526 ns at tt, and the fitted model follows it (tpd_error_pct 3.10 % at tt, 2.25 % at slow, 3.19 % at fast). Its DJ reaches 0.302 UI at tt, 0.291 UI at slow and 0.373 UI at fast against at most 0.017 UI on the clean copy, so `model_eye_dj` fails at every corner.
+`tests/faults/lshift_load_length.patch` draws the level shifter's load with l=1.3u in place of 0.13u. In `signoff run signoff/sawrx.toml --only faults` (2026-12-25) the rising delay at 100 mV grows from 0.937 to 1.526 ns at tt, and the fitted model follows it (tpd_error_pct 3.10 % at tt, 2.25 % at slow, 3.19 % at fast). Its DJ reaches 0.302 UI at tt, 0.291 UI at slow and 0.373 UI at fast against at most 0.017 UI on the clean copy, so `model_eye_dj` fails at every corner. A later model bench at tt on a patched copy gave the same DJ and delay, and `model_defaults` failed there too (120 %, from the offset of +0.1 mV against the default of -0.5 mV).
 
 ## Agreement tables
 
