@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from .prbs import pwl_line
+from .prbs import fibonacci_bits, pwl_line
 from .waves import MeasureError, crossings, fail, read_columns, report, run_folder, supply_volts, value_at
 
 INTERVAL = 2.5e-9
@@ -16,15 +16,8 @@ SHORT_BITS = 127
 
 
 def prbs7(count, state=0x7F):
-    """Bits of the PRBS-7 sequence x^7 + x^6 + 1 from a Fibonacci register."""
-    if not 0 < state < 128:
-        raise ValueError("a PRBS-7 register holds 1 to 127")
-    bits = []
-    for _ in range(count):
-        bits.append(state & 1)
-        feedback = (state ^ (state >> 1)) & 1
-        state = (state >> 1) | (feedback << 6)
-    return bits
+    """Bits of the PRBS-7 sequence x^7 + x^6 + 1."""
+    return fibonacci_bits(count, 7, 1, state)
 
 
 def crossing_phase(moments, start, interval):

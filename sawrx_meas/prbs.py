@@ -7,16 +7,21 @@ from pathlib import Path
 from .waves import MeasureError, crossings, fail, read_columns, report, run_folder, supply_volts, value_at
 
 
-def prbs5(count, state=0b11111):
-    """Bits of the PRBS-5 sequence x^5 + x^3 + 1 from a Fibonacci register."""
-    if not 0 < state < 32:
-        raise ValueError("a PRBS-5 register holds 1 to 31")
+def fibonacci_bits(count, width, tap, state):
+    """Bits of a Fibonacci register of width bits whose feedback is bit 0 XOR bit tap."""
+    if not 0 < state < 1 << width:
+        raise ValueError(f"a PRBS-{width} register holds 1 to {(1 << width) - 1}")
     bits = []
     for _ in range(count):
         bits.append(state & 1)
-        feedback = (state ^ (state >> 2)) & 1
-        state = (state >> 1) | (feedback << 4)
+        feedback = (state ^ (state >> tap)) & 1
+        state = (state >> 1) | (feedback << (width - 1))
     return bits
+
+
+def prbs5(count, state=0b11111):
+    """Bits of the PRBS-5 sequence x^5 + x^3 + 1."""
+    return fibonacci_bits(count, 5, 2, state)
 
 
 def pwl_points(bits, start, interval, edge):

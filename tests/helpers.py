@@ -7,13 +7,18 @@ def square(levels, step=10e-12, swing=1.2, edge=50e-12):
             corners += [(moment, corners[-1][1]), (moment + edge, value)]
         moment += duration
     corners.append((moment, corners[-1][1]))
+    return sample_corners(corners, step)
+
+
+def sample_corners(corners, step):
+    """Sample the piecewise-linear waveform through (time, value) corners every step, from 0 to its last corner."""
     time, values, index = [], [], 0
-    sample = 0.0
-    while sample <= moment:
+    sample, end = 0.0, corners[-1][0]
+    while sample <= end:
         while corners[index + 1][0] < sample:
             index += 1
-        (start, low), (end, high) = corners[index], corners[index + 1]
-        values.append(low if end == start else low + (high - low) * (sample - start) / (end - start))
+        (start, low), (stop, high) = corners[index], corners[index + 1]
+        values.append(low if stop == start else low + (high - low) * (sample - start) / (stop - start))
         time.append(sample)
         sample += step
     return time, values

@@ -1,6 +1,6 @@
 import pytest
 
-from helpers import write_columns
+from helpers import sample_corners, write_columns
 from sawrx_meas import eye
 from sawrx_meas.waves import MeasureError, read_columns
 
@@ -22,15 +22,7 @@ def output(bits, rise_delay, fall_delay, low=0.0, high=SWING, weak=(), step=10e-
             corners += [(moment - edge / 2, corners[-1][1]), (moment + edge / 2, level)]
     end = START + len(bits) * INTERVAL
     corners.append((end, corners[-1][1]))
-    time, values, index, sample = [], [], 0, 0.0
-    while sample <= end:
-        while corners[index + 1][0] < sample:
-            index += 1
-        (first, before), (last, after) = corners[index], corners[index + 1]
-        values.append(before if last == first else before + (after - before) * (sample - first) / (last - first))
-        time.append(sample)
-        sample += step
-    return time, values
+    return sample_corners(corners, step)
 
 
 def test_prbs7_has_period_127_and_64_ones():
