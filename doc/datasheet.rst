@@ -182,8 +182,11 @@ periods (|wake_time|) after PD falls.
    * - rst_n falls
      - PD rises and RDY falls at once, without a clock
 
-WAKE_CYCLES is a parameter of the module. Its product with the clock period
-must stay above the worst wake-up and below 100 ns.
+WAKE_CYCLES and CLOCK_PERIOD_PS (2500 by default) are parameters of the
+module. Elaboration stops with an error when their product lies outside
+25.4 to 100 ns, that is twice the worst wake-up on transistors (12.7 ns) at
+the low end and the specification's wake-up time at the high end. A clock
+other than 400 MHz needs both set.
 
 Specification rows
 ------------------
@@ -264,6 +267,20 @@ finds every device of the stack saturated at both ends. The input_range row
 checks the same on transistors at every corner and at -40 and 105 C: tail
 current and gm move by at most |input_range_worst| (|input_range_where|)
 over the whole range of VREF, IN and VDDIO.
+
+Behavioural model
+-----------------
+
+``model/sawrx.va`` is a continuous-time Verilog-A model of the receiver for
+system simulation, compiled by OpenVAF. Its ports are those of the
+subcircuit, in the order ``in vref pd out vddio vdd vss``, and its defaults
+are the fit at tt. The model bench refits it at every corner from the
+transistors and judges it against them on delay at 100 and 300 mV, gm over
+VDDIO and offset (rows model_tpd, model_tpd_300, model_gm and model_offset
+above). The model is good from 50 to 300 mV of overdrive. Above that the
+transistors' rising delay grows again and the model's does not, so at 500 mV
+the model's rising edge is 15 to 20 % early at tt and slow. It draws no
+supply current and has no noise.
 
 Area
 ----

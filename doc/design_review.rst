@@ -258,3 +258,103 @@ buffer were not checked.
      - The README tables come from a fresh CI run, and R1 and R4 carry the
        new LSO level and limit.
      - README, R1 and R4 above
+
+Review of the sequencer and the model
+-------------------------------------
+
+The wake-up sequencer, its testbenches and its flow, and the Verilog-A model
+with its fit and eye measurement, were reviewed by a reviewer who had no part
+in them. The reviewer worked reset and request sequences at random phases and
+with the clock stopped, WAKE_CYCLES from 1 to 64, moved fit targets, and
+copies of the model and the RTL with one slip each, and ran the project's own
+benches on every copy. The sequencer RTL held in every case. The faults below
+are in what checks the two parts, except S3 and M2. While the sequencer was
+built, one fault of the plan came to light as well (P1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The plan's WAKE_CYCLES of 44 gives 110 ns at 400 MHz, past the 100 ns
+       wake-up that the specification guarantees.
+     - high
+     - WAKE_CYCLES is 32 (80 ns at 400 MHz). It must lie between twice the
+       worst wake-up on transistors (12.7 ns) and 100 ns.
+     - the elaboration bound of S3, row logic_bench
+   * - S1
+     - A reset that waits for a clock edge passed both RTL benches. With the
+       asynchronous clear taken out of the reset synchroniser, the logic bench
+       gave 0 failures and the reset test 0 unknown outputs, because both
+       sampled just after clock edges and the clock ran through every reset.
+     - medium
+     - The reset test asserts rst_n 20 times more from operation at random
+       phases, with the clock stopped for every other one, and checks PD high
+       and RDY low 1 ps after each of the 22 falls of rst_n. A wrong level
+       counts into logic.failures. The same copy now gives 21 failures.
+     - rows logic_bench and logic_reset (bench logic)
+   * - S2
+     - A missing request synchroniser passed the logic bench and the flow
+       (0 failures in 180 bits), because the bench accepted either level of
+       PD for 3 cycles after a request edge.
+     - medium
+     - At each request edge that moves PD, the bench checks that PD keeps its
+       level at the first clock edge and has changed by the third. The copy
+       without the synchroniser now gives 4 failures. The flow's own check of
+       the path from wake_req was not added.
+     - row logic_bench
+   * - S3
+     - WAKE_CYCLES was not bounded. With 8, Icarus built a sequencer whose RDY
+       rose 20 ns after PD fell.
+     - low
+     - A CLOCK_PERIOD_PS parameter (2500, the SDC's clk_period) and an
+       elaboration error when WAKE_CYCLES times the period lies outside 25.4
+       to 100 ns. Icarus and Yosys both stop on it.
+     - tests/test_logic.py
+   * - M1
+     - The comparison at 100 mV sat almost on the line that the fit draws
+       through 50 and 200 mV. Fit targets moved by 30 % still gave a model
+       within 0.8 % of that line at 100 mV, and a model without its
+       tail-current limit met every model row.
+     - medium
+     - The model bench also times 300 and 500 mV on the transistors and the
+       model, both edges, in one stepped deck. A project row holds the
+       error at 300 mV to 15 %, and the 500 mV error is printed.
+     - row model_tpd_300 (bench model)
+   * - M2
+     - At 500 mV the model's rising delay is 20.4 % short of the transistors
+       at slow (0.961 against 1.207 ns) and 15.5 % short at tt, because the
+       transistors' rising delay grows again above 200 mV.
+     - low
+     - Not mended. The datasheet and the model's notes give 50 to 300 mV
+       as the model's range.
+     - figure model.tpd_500_error_pct, printed and not gated
+   * - M3
+     - The model's offset was printed but held by no row. A model with the
+       sign of input_offset swapped met every row.
+     - low
+     - The model's offset is measured by the same DC sweeps on the model,
+       and a row holds the difference to 0.5 mV. The swapped sign now fails
+       it at tt (1.0 mV) and fast. At slow the offset is -0.1 mV, too small
+       for that slip to show.
+     - row model_offset
+   * - M4
+     - The model's gm figures were computed in Python from the fitted
+       parameters, so a slip in the model's gm line would not show.
+     - low
+     - gm is read on the model from PRE for a DC step of IN about its trip,
+       and a row holds the difference to 2 % at each VDDIO. A model that
+       reads VDD in its gm line fails it (2.67 % at tt).
+     - row model_gm
+   * - M5
+     - The logic bench runs the model with the tt defaults typed into
+       model/sawrx.va, and nothing compared them with the fit.
+     - low
+     - At tt the model bench compares its fit with the defaults in
+       model/sawrx.va, and a row holds the largest difference to 2 %.
+     - row model_defaults (tt)

@@ -2,7 +2,7 @@
 
 sawrx is a receiver for terminated low-swing buses (GTL, GTL+ and SSTL) in the I/O ring of an IHP SG13G2 chip. It compares the single-ended input IN against a reference VREF at 400 Mb/s and drives one sg13g2 flip-flop input with 1.2 V logic. A PMOS preamplifier is biased by a cascoded constant-gm reference, so the input pair's gm is set by an rppd resistor and does not follow VDDIO. A common-source stage, a level shifter and a 1.2 V NOR follow. VREF is held inside the macro behind an RC filter, so the pair's gate charge does not kick the shared reference. PD (active high) removes every current and holds OUT low, and the receiver is awake again within a guaranteed time.
 
-Every block is hand-written SPICE on the kit's sg13_hv devices (3.3 V domain) and sg13_lv devices (1.2 V domain). The input pair and the bias core are drawn by `layout/draw.py`, and every bench simulates their extracted layouts. The Verilog-A model and the wake-up sequencer are not built yet.
+Every block is hand-written SPICE on the kit's sg13_hv devices (3.3 V domain) and sg13_lv devices (1.2 V domain). The input pair and the bias core are drawn by `layout/draw.py`, and every bench simulates their extracted layouts. A continuous-time Verilog-A model (`model/sawrx.va`) is fitted to the transistors at every corner, and a small wake-up sequencer (`rtl/sawrx_wake.sv`) drives PD from the core clock and tells the core when OUT is valid. The datasheet is `doc/datasheet.rst`.
 
 ```
           VDDIO 3.0-3.6 V                                    VDD 1.08-1.32 V
@@ -47,7 +47,7 @@ VREF must be at its level before PD falls, because the wake bench holds it there
 
 ## Layout
 
-`layout/draw.py CELL OUT.gds` draws one cell with klayout.db and the kit's PCells (`make layout` writes both under `build/layout/`). `layout/common.py` holds the few primitives both cells use, and `layout/pair.py` and `layout/bias.py` place and wire each cell by hand. No GDS is committed.
+`layout/draw.py CELL OUT.gds` draws one cell with klayout.db and the kit's PCells (`make layout` writes both under `build/layout/`). `layout/common.py` holds the few primitives both cells use, and `layout/pair.py` and `layout/bias.py` place and wire each cell from explicit coordinates, with no router. No GDS is committed.
 
 | Cell | Area | Wiring | Matching |
 |---|---|---|---|
@@ -62,9 +62,17 @@ The extracted bias runs 1.5 % below its schematic (39.4 against 40.0 uA at tt), 
 
 The pictures are written by `make picture` (layout/picture.py).
 
+## Model and sequencer
+
+`model/sawrx.va` models the receiver in continuous time, with no events, and OpenVAF compiles it (`make model`, into `build/model/sawrx.osdi`). A tanh transconductor limited at the tail current charges PRE inside its clamp window, a second limited stage with its own pole follows, and an output stage drives OUT between VSS and VDD. The preamp's gm follows VDDIO by a fitted slope, an input offset moves the trip, and a bias state rises with a first-order time constant once PD falls. While PD is high the model holds OUT at VSS. `model/README.md` gives the equations and the parameters.
+
+The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 200 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100 mV, which is never fitted, and at 300 mV, outside the fitted span, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. The model holds from 50 to 300 mV of overdrive. At 500 mV the transistors' rising delay grows again, and the model is 15 to 20 % fast there at tt and slow (printed as `tpd_500_error_pct`, no row).
+
+`rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between twice the worst wake-up on transistors (12.7 ns) and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
+
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this commit, on 2026-12-25, which ran `signoff run signoff/sawrx.toml` at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions. Every bench simulates the extracted sawrx_pair and sawrx_bias, and the other blocks as schematics with the kit's cparasitic wire loads, so the source column reads "extracted core". None is from a model yet. Where gives the corner and the conditions of the worst value.
+The figures below come from one `.ci/run` on a clean clone of commit 0f1ba2d, on 2026-12-25, which ran `signoff run signoff/sawrx.toml` at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions. Every bench simulates the extracted sawrx_pair and sawrx_bias, and the other blocks as schematics with the kit's cparasitic wire loads, so the source column reads "extracted core". The model rows come from the fitted Verilog-A model against those transistors, the logic rows from the RTL with the model, and the flow rows from the routed sequencer. Where gives the corner and the conditions of the worst value. The commits after 0f1ba2d change documents and merge two scripts' PRBS generators without changing what they write, and the clean-clone run of the last commit gave the same figures (Testbenches below). The datasheet (`doc/datasheet.rst`) carries the same run's figures with the plots of the model beside the transistors.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -91,9 +99,23 @@ The figures below come from one `.ci/run` on a clean clone of this commit, on 20
 | vref_kick_gate (own) | at most 5 mV | 3.47 mV | fast, VREF 0.8 V | extracted core | met |
 | kick_settle (own) | at most 1 % | 0.012 % | slow, 105 C | extracted core | met |
 | kick_ring (own) | at most 20 % | 4.98 % | fast, 105 C | extracted core | met |
-| model_tpd | at most 15 % | | | | open, no model yet |
-| logic_bench, logic_reset | 0 failures | | | | open, no sequencer yet |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | | | | open, no sequencer yet |
+| model_tpd | at most 15 % | 3.28 % | fast | model against extracted core | met |
+| model_tpd_300 (own) | at most 15 % | 6.93 % | slow | model against extracted core | met |
+| model_offset (own) | at most 0.5 mV | 0 mV | every corner | model against extracted core | met |
+| model_gm (own) | at most 2 % | 0.073 % | tt | model against extracted core | met |
+| model_defaults (own) | at most 2 % | 0.0045 % | tt | model | met |
+| model_eye_dj (own) | at most 0.1 UI | 0.0167 UI | fast | model | met |
+| model_eye_width (own) | at least 0.9 UI | 0.983 UI | fast | model | met |
+| model_eye_height (own) | at least 80 % of VDD | 100 % | every corner | model | met |
+| eye_dj (own) | at most 0.1 UI | 0.0111 UI | tt | extracted core | met |
+| eye_width (own) | at least 0.9 UI | 0.989 UI | tt | extracted core | met |
+| eye_height (own) | at least 80 % of VDD | 100 % | tt | extracted core | met |
+| logic_bench | 0 failures | 0 | RTL and model at tt | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | RTL | met |
+| flow_reset (own) | 0 unknown outputs | 0 | routed netlist, zero delay | routed netlist | met |
+| flow_setup | at least 0 ns | 1.014 ns | slow Liberty, 5 % derate | routed netlist | met |
+| flow_hold | at least 0 ns | 0.073 ns | fast Liberty, 5 % derate | routed netlist | met |
+| flow_route | 0 violations | 0 | detailed routing | routed netlist | met |
 
 The same run signed off both drawn cells on their own (SIGNOFF PASS): gm_supply on the extracted pair (with the bias as its schematic) reads at most 0.97 %, and startup on the extracted bias at least 29.6 uA.
 
@@ -130,9 +152,16 @@ The loopgain bench reads the positive-feedback return ratio at DC (0.60 to 0.61 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/sawrx_pair.toml` and `signoff/sawrx_bias.toml` end in SIGNOFF PASS. `signoff/sawrx.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not built yet: the Verilog-A model, the wake-up sequencer and its flow, and the planted faults that need them.
+The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. All three configurations, `signoff/sawrx.toml`, `signoff/sawrx_pair.toml` and `signoff/sawrx_bias.toml`, end in SIGNOFF PASS, and `signoff/pending` lists nothing. The model, logic and flow benches also need OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
-Two faults are planted, each a patch that signoff applies to a copy of the project. `tests/faults/pdlvl_pulldown_gate.patch` gives the level-up's second pull-down PD in place of its inverse, and the startup row catches it. `tests/faults/open_gate_stub.patch` leaves one gate bar of the drawn pair unconnected, and LVS catches it.
+Four faults are planted, each a patch that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pdlvl_pulldown_gate | the level-up's second pull-down takes PD in place of its inverse | row startup |
+| open_gate_stub | one gate bar of the drawn pair is left unconnected | LVS of sawrx_pair |
+| fault_circuit_model | the level shifter's current-source load is drawn 1.3 um long in place of 0.13 um | row model_eye_dj, the fitted model's DJ on the PRBS |
+| fault_logic | the sequencer raises RDY one clock period early | row logic_bench |
 
 ## Commands
 
@@ -142,17 +171,21 @@ Two faults are planted, each a patch that signoff applies to a copy of the proje
 | `make layout` | draws sawrx_pair and sawrx_bias into build/layout/ |
 | `make rules` | measures LU.b and the wide-metal spacings on both drawn cells |
 | `make picture` | redraws the layout pictures in doc/img/ |
+| `make model` | compiles the Verilog-A model into build/model/sawrx.osdi |
+| `make agreement` | runs the fitted model and the transistors over overdrive, VDDIO, wake-up and the PRBS eye at each corner, into CSV files in build/agreement/ (outside CI, about 10 minutes on 3 cores) |
+| `make logic`, `make flow` | the sequencer's logic bench and its flow, alone |
+| `make datasheet RUN=FOLDER` | writes the datasheet's row table and plots from a finished signoff run (FOLDER holds sawrx/, sawrx_pair/ and sawrx_bias/) and build/agreement/, with PLOT_PYTHON naming a Python that has matplotlib |
 | `make crossings` | the crossing runs, outside CI (about 7 minutes on 2 cores, 4.5 on 4) |
 | `make mismatch` | tpd and dcd with mismatch at the slow corner, outside CI (about 11 minutes on 2 cores) |
 | `make check` | runs the tests, the rule script and `signoff run` on every configuration in `signoff/`, as CI does |
 
-`.ci/run` installs what the checks use and calls `make check`.
+`.ci/run` installs what the checks use and calls `make check`. matplotlib is needed by `make datasheet` only, and neither the machine nor CI has it. A virtual environment serves, for example `python3 -m venv build/plot`, `build/plot/bin/pip install matplotlib` and then `make datasheet RUN=build/signoff PLOT_PYTHON=build/plot/bin/python`.
 
 ## Testbenches
 
-The decks are in `bench/`. IN reaches the receiver from a 50 ohm source with 100 ps edges and VREF from 500 ohm, both through the kit's sg13g2_IOPadAnalog cell. PD and the flip-flop clock come through sg13g2_buf_1 cells, and OUT drives an sg13g2_dfrbpq_1. Pads, buffers and the flip-flop have their own supplies, so the supply currents read are the receiver's own. Python scripts in `sawrx_meas/` measure what a deck can't (the worst DCD cycle, the captured PRBS bits and the power-down state across histories), and `tests/` holds their tests and those of the rule script. `bench/prbs5.sp` is generated by `python3 -m sawrx_meas.prbs --pwl bench/prbs5.sp`.
+The decks are in `bench/`. IN reaches the receiver from a 50 ohm source with 100 ps edges and VREF from 500 ohm, both through the kit's sg13g2_IOPadAnalog cell. PD and the flip-flop clock come through sg13g2_buf_1 cells, and OUT drives an sg13g2_dfrbpq_1. Pads, buffers and the flip-flop have their own supplies, so the supply currents read are the receiver's own. Python scripts in `sawrx_meas/` measure what a deck can't (the worst DCD cycle, the captured PRBS bits and the power-down state across histories), and `tests/` holds their tests and those of the rule script. `bench/prbs5.sp` is generated by `python3 -m sawrx_meas.prbs --pwl bench/prbs5.sp`. The model bench writes its own decks from the templates in `bench/model/` into its run folder, and `bench/model/prbs7.sp` is generated by `python3 -m sawrx_meas.eye --pwl bench/model/prbs7.sp`. The logic bench's deck and SystemVerilog testbenches are in `bench/logic/`.
 
-The run times were measured in the same `.ci/run` on 8 cores, from each run's start and end. Devices count the kit's transistors, resistors and capacitors, fixtures and the extracted core's dummies included, but not the 212 wire capacitors of the extracted core.
+The run times were measured in the same `.ci/run` on 8 cores, from each run's start and end (the model, eye, logic and flow rows in the run of commit 0f1ba2d). Devices count the kit's transistors, resistors and capacitors, fixtures and the extracted core's dummies included, but not the 212 wire capacitors of the extracted core.
 
 | Bench | Runs | Simulated per run | Devices | Seconds per run | Seconds in all |
 |---|---|---|---|---|---|
@@ -169,5 +202,9 @@ The run times were measured in the same `.ci/run` on 8 cores, from each run's st
 | loopgain | 3 | one operating point, one AC point | 90 | 0.5 | 2 |
 | startup | 6 | 0.41 us and 10.4 us | 90 | 4.9 | 29 |
 | kick | 6 | 110 ns | 90 | 1.3 | 8 |
+| model | 3 | eight transistor decks (delay at 50, 200 and stepped 100 to 500 mV, gm, offset, wake-up), the fit's model runs and 2.54 us of model PRBS | 376 in the delay decks | 279 | 837 |
+| eye | 1 | 322.5 ns | 376 | 32 | 32 |
+| logic | 1 | the RTL in Icarus through d_cosim, against the model | the model | 4 | 4 |
+| flow | 1 | synthesis to detailed routing, OpenSTA at two corners, the gate-level reset test | 43 cells after synthesis | 96 | 96 |
 
 The whole of `.ci/run` took 6.3 minutes on 8 cores, of which the spec check of `signoff run signoff/sawrx.toml` took 5.5.
