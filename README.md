@@ -207,4 +207,4 @@ The run times were measured in the same `.ci/run` on 8 cores, from each run's st
 | logic | 1 | the RTL in Icarus through d_cosim, against the model | the model | 4 | 4 |
 | flow | 1 | synthesis to detailed routing, OpenSTA at two corners, the gate-level reset test | 43 cells after synthesis | 96 | 96 |
 
-The whole of `.ci/run` took 6.3 minutes on 8 cores, of which the spec check of `signoff run signoff/sawrx.toml` took 5.5.
+The whole of `.ci/run` took 17.3 minutes on 8 cores in the run of commit 0f1ba2d. Of that, the spec check of `signoff run signoff/sawrx.toml` took 8.7 minutes and its faults 7.8, most of it the model bench, which fault_circuit_model runs again at all three corners.
