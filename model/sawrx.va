@@ -8,13 +8,18 @@
 module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     inout in, vref, pd, out, vddio, vdd, vss;
     electrical in, vref, pd, out, vddio, vdd, vss;
-    electrical pre, gain, bias;
+    electrical common, pre, gain, bias;
 
     // PREAMP
     parameter real gm_nominal = 701.79e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
     parameter real gm_slope = 0.010868;                             // share of gm per volt of VDDIO, tt fit
     parameter real input_offset = -0.5e-3;                          // V of IN - VREF at the trip, tt fit
     parameter real tail_current = 160e-6 from (0:inf);              // A, the preamp tail at tt
+    parameter real common_capacitance = 100e-15 from (0:inf);      // F on the pair's common source, extracted and well
+    parameter real gate_capacitance = 0 from [0:inf);                // F from IN to the common node, fit
+    parameter real threshold = 0.6 from (0:inf);                    // V, pair |VT| with the well on the source
+    parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair
+    parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common node in power-down
     parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
     parameter real rise_capacitance = 109.74e-15 from (0:inf);      // F on PRE while OUT rises, tt fit
     parameter real fall_capacitance = 148.17e-15 from (0:inf);      // F on PRE while OUT falls, tt fit
@@ -38,7 +43,7 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
     parameter real wake_time_constant = 4.6319e-9 from (0:inf);     // s, tt fit
 
-    real supply, enable, gm, overdrive, drive, half, clamp, charging, capacitance;
+    real supply, enable, gm, beta, tail, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
     real target, rising, time_constant, stop, level;
 
     analog function real softplus;
@@ -60,12 +65,25 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
         I(bias) <+ (V(bias) - enable)/wake_time_constant;
         I(bias) <+ ddt(V(bias));
 
+        // INPUT PAIR
+        // Two square-law PMOS share the tail current on the common node. A
+        // rising edge after a long low waits while that node slews up on the
+        // tail current, helped by the IN side's gate capacitance, and the
+        // balance of the two sets how the delay moves with swing.
+        gm = gm_nominal*(1.0 + gm_slope*(V(vddio, vss) - 3.3));
+        beta = gm*gm/tail_current;
+        tail = V(bias)*tail_current;
+        in_overdrive = pair_knee*softplus((V(common) - V(in) + input_offset - threshold)/pair_knee);
+        vref_overdrive = pair_knee*softplus((V(common) - V(vref) - threshold)/pair_knee);
+        in_current = 0.5*beta*in_overdrive*in_overdrive;
+        vref_current = 0.5*beta*vref_overdrive*vref_overdrive;
+        I(common) <+ (in_current + vref_current + common_leak*V(common, vref) - tail)/common_capacitance;
+        I(common) <+ ddt(V(common) - gate_capacitance/common_capacitance*V(in, common));
+
         // PREAMP
         // While the bias is low the stage is pulled to its low side, as the
         // power-down switches hold PRE at the level that means OUT low.
-        gm = gm_nominal*(1.0 + gm_slope*(V(vddio, vss) - 3.3));
-        overdrive = V(in, vref) - input_offset;
-        drive = V(bias)*tail_current*tanh(gm*overdrive/tail_current) - (1.0 - V(bias))*tail_current;
+        drive = vref_current - in_current - (1.0 - V(bias))*tail_current;
         half = 0.5*window;
         clamp = clamp_conductance*clamp_knee*(softplus((V(pre) - half)/clamp_knee)
                 - softplus((-V(pre) - half)/clamp_knee));

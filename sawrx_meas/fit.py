@@ -84,8 +84,9 @@ def fit_delays(run, transistor, start, count=8, tolerance=0.005, first_gain=0.3)
                    f"(slope off by {slope_error:.2%}, fixed part by {fixed_error:.2%} of the delay)")
 
 
-def fit_one(run, target, first, count=8, tolerance=0.005):
-    """Solve run(x) = target for a positive x that run increases, by a proportional step and then secants.
+def fit_one(run, target, first, count=8, tolerance=0.005, falling=False):
+    """Solve run(x) = target for a positive x that run increases (or decreases, if falling),
+    by a proportional step and then secants.
 
     Returns (x, run(x), runs).
     """
@@ -99,7 +100,8 @@ def fit_one(run, target, first, count=8, tolerance=0.005):
             return value, result, runs
         points.append((value, result))
         if len(points) == 1 or points[-1][1] == points[-2][1]:
-            following = value * target / result if result > 0 else value * 2
+            ratio = result / target if falling else target / result
+            following = value * ratio if result > 0 else value * 2
         else:
             (x0, y0), (x1, y1) = points[-2], points[-1]
             following = x1 + (target - y1) * (x1 - x0) / (y1 - y0)

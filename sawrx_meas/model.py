@@ -14,21 +14,29 @@ from .waves import MeasureError, crossings, fail, read_columns, report, run_fold
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "bench" / "model"
-VREF = 1.0
+# The tpd and dcd rows bind at VREF 0.8 V, so the fit is made there.
+VREF = 0.8
 FITTED_OVERDRIVES = (0.05, 0.2)
 CHECKED_OVERDRIVE = 0.1
-STEPPED_OVERDRIVES = (0.1, 0.3, 0.5)
+STEPPED_OVERDRIVES = (0.1, 0.3, 0.4, 0.6)
+SLEW_OVERDRIVE = 0.4
 STEP_PERIOD = 30e-9
 GM_STEP = 0.2e-3
-SWEPT_OVERDRIVES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.5)
+SWEPT_OVERDRIVES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.6)
 SUPPLIES = (3.0, 3.3, 3.6)
 MODEL_BITS = 1016
+EYE_SWING = 0.2
+LARGE_SWING = 0.5
+TAIL_STEP = 0.4
 SETTLE = 20e-9
 
 # STARTING POINT OF THE FIT
 START = {"rise_capacitance": 0.2e-12, "fall_capacitance": 0.2e-12,
          "rise_time_constant": 2.5e-9, "fall_time_constant": 2.5e-9}
 WAKE_START = 5e-9
+# The extracted pair puts 51 fF on its common source and its well about 50 fF more.
+COMMON_CAPACITANCE = 100e-15
+GATE_START = 50e-15
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)")
@@ -239,9 +247,16 @@ def delay_table(corner, overdrives, parameters=None):
 
 
 def transistor_gm(corner):
-    names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
-    values = printed(simulate(corner, "gm.sp", "transistor_gm"), names, "transistor_gm")
-    return {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, names)}
+    """The preamp's gm at each VDDIO, and its tail current averaged over them."""
+    gm_names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
+    tail_names = [f"tail_{supply:.1f}" for supply in SUPPLIES]
+    fields = {"LOW": f"{VREF - TAIL_STEP:.6g}", "HIGH": f"{VREF + TAIL_STEP:.6g}"}
+    values = printed(simulate(corner, "gm.sp", "transistor_gm", fields=fields), gm_names + tail_names,
+                     "transistor_gm")
+    tails = [values[name] * 1e-6 for name in tail_names]
+    if min(tails) <= 0:
+        raise MeasureError("transistor_gm: a tail current reading is not positive")
+    return {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, gm_names)}, sum(tails) / len(tails)
 
 
 def measured_model_gm(corner, parameters, trip):
@@ -271,10 +286,10 @@ def wake_run(corner, name, parameters=None):
     return columns, wake_time(columns["time"], columns["v(pd)"], columns["v(out)"], corner.vdd)
 
 
-def prbs_run(corner, name, bits, parameters=None):
+def prbs_run(corner, name, bits, parameters=None, swing=EYE_SWING):
     pattern = pwl_line(bits, eye.START, eye.INTERVAL, eye.EDGE)
     stop = eye.START + len(bits) * eye.INTERVAL
-    simulate(corner, "prbs.sp", name, parameters, {"PATTERN": pattern, "STOP": f"{stop:.6g}"})
+    simulate(corner, "prbs.sp", name, parameters, {"PATTERN": pattern, "STOP": f"{stop:.6g}", "SWING": swing})
     columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(out)"])
     return columns, eye.measure_eye(columns["time"], columns["v(out)"], corner.vdd / 2, bits,
                                     eye.START, eye.INTERVAL, SETTLE)
@@ -282,22 +297,46 @@ def prbs_run(corner, name, bits, parameters=None):
 
 # FIT
 
+def fit_common_node(corner, parameters, target):
+    """Solve the common node for the rising delay at SLEW_OVERDRIVE, (parameters, runs).
+
+    The gate coupling speeds a large rising edge, and a larger node slows it. The coupling is
+    solved first, and the node is grown only where the model without coupling is already too fast.
+    The delays at 50 and 200 mV move a little with both, so the caller solves those again.
+    """
+    def rise(**changes):
+        return delays_at(corner, SLEW_OVERDRIVE, dict(parameters, **changes))["rise"]
+
+    if rise(gate_capacitance=0.0) > target:
+        value, _, runs = fit.fit_one(lambda capacitance: rise(gate_capacitance=capacitance), target, GATE_START,
+                                     falling=True)
+        return dict(parameters, gate_capacitance=value), runs + 1
+    value, _, runs = fit.fit_one(lambda capacitance: rise(common_capacitance=capacitance), target,
+                                 2 * COMMON_CAPACITANCE)
+    return dict(parameters, common_capacitance=value, gate_capacitance=0.0), runs + 1
+
+
 def fit_model(corner):
     """Transistor figures, fitted parameters and the model's figures at this corner."""
-    transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES), "gm": transistor_gm(corner),
-                  "offset": offset(corner)}
+    transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES), "offset": offset(corner)}
+    transistor["gm"], transistor["tail"] = transistor_gm(corner)
     for edge, delays in stepped_delays(corner).items():
         transistor["delays"][edge].update(delays)
     transistor["wake_waves"], transistor["wake"] = wake_run(corner, "transistor_wake")
 
     gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
     parameters = {"gm_nominal": gm_nominal, "gm_slope": gm_slope, "input_offset": transistor["offset"],
-                  "wake_time_constant": WAKE_START}
+                  "tail_current": transistor["tail"], "wake_time_constant": WAKE_START}
     parameters.update(START)
     fitted = {edge: {overdrive: transistor["delays"][edge][overdrive] for overdrive in FITTED_OVERDRIVES}
               for edge in fit.EDGES}
+    parameters.update(common_capacitance=COMMON_CAPACITANCE, gate_capacitance=0.0)
     parameters, _, delay_runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial),
                                                fitted, parameters)
+    parameters, slew_runs = fit_common_node(corner, parameters, transistor["delays"]["rise"][SLEW_OVERDRIVE])
+    parameters, _, refit_runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial),
+                                               fitted, parameters)
+    delay_runs += slew_runs + refit_runs
 
     def model_wake(time_constant):
         return wake_run(corner, "model_wake", dict(parameters, wake_time_constant=time_constant))[1]
@@ -309,6 +348,13 @@ def fit_model(corner):
     model["gm"] = measured_model_gm(corner, parameters, model["offset"])
     model["wake_waves"], model["wake"] = wake_run(corner, "model_wake", parameters)
     return transistor, parameters, model
+
+
+def large_swing_eyes(corner, parameters):
+    """Eyes of the transistors and the fitted model on the same short PRBS at LARGE_SWING about VREF."""
+    bits = eye.prbs7(eye.SHORT_BITS)
+    return (prbs_run(corner, "transistor_prbs_large", bits, swing=LARGE_SWING)[1],
+            prbs_run(corner, "model_prbs_large", bits, parameters, swing=LARGE_SWING)[1])
 
 
 def delay_errors(transistor, model, overdrive):
@@ -335,6 +381,10 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
     result["gm_difference_pct"] = max(abs(model["gm"][supply] / gm - 1) * 100 for supply, gm in transistor["gm"].items())
     if corner.name == "tt":
         result["default_drift_pct"] = default_drift(parameters, defaults() if typed is None else typed)
+    swing = round(LARGE_SWING * 1e3)
+    result[f"transistor_dj_{swing}_ui"] = transistor["swing_eye"]["dj_ui"]
+    result[f"model_dj_{swing}_ui"] = model["swing_eye"]["dj_ui"]
+    result[f"dj_{swing}_difference_ui"] = abs(model["swing_eye"]["dj_ui"] - transistor["swing_eye"]["dj_ui"])
     result.update({
         "transistor_offset_mv": transistor["offset"] * 1e3,
         "model_offset_mv": model["offset"] * 1e3,
@@ -344,11 +394,15 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
         "gm_nominal_us": parameters["gm_nominal"] * 1e6,
         "gm_slope_pct_per_v": parameters["gm_slope"] * 100,
         "input_offset_mv": parameters["input_offset"] * 1e3,
+        "transistor_tail_ua": transistor["tail"] * 1e6,
+        "tail_current_ua": parameters["tail_current"] * 1e6,
         "rise_capacitance_ff": parameters["rise_capacitance"] * 1e15,
         "fall_capacitance_ff": parameters["fall_capacitance"] * 1e15,
         "rise_time_constant_ns": parameters["rise_time_constant"] * 1e9,
         "fall_time_constant_ns": parameters["fall_time_constant"] * 1e9,
         "wake_time_constant_ns": parameters["wake_time_constant"] * 1e9,
+        "common_capacitance_ff": parameters["common_capacitance"] * 1e15,
+        "gate_capacitance_ff": parameters["gate_capacitance"] * 1e15,
         "model_runs": model["runs"],
         "eye_dj_ui": model_eye["dj_ui"],
         "eye_width_ui": model_eye["width_ui"],
@@ -439,6 +493,7 @@ def main(argv=None):
             return 0
         corner = Corner()
         transistor, parameters, model = fit_model(corner)
+        transistor["swing_eye"], model["swing_eye"] = large_swing_eyes(corner, parameters)
         prbs_waves, model_eye = prbs_run(corner, "model_prbs", eye.prbs7(MODEL_BITS), parameters)
         result = figures(corner, transistor, parameters, model, model_eye)
         if args.agreement:

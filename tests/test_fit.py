@@ -104,3 +104,14 @@ def test_fit_one_solves_a_wake_time():
 def test_fit_one_fails_within_its_count():
     with pytest.raises(fit.FitError):
         fit.fit_one(lambda value: 1e-9, 12e-9, 5e-9, count=4)
+
+
+def test_fit_one_solves_a_falling_delay():
+    # a rising delay that the gate coupling shortens, 1.2 ns without it
+    def rise(capacitance):
+        return 0.9e-9 + 0.3e-9 * 100e-15 / (100e-15 + 2 * capacitance)
+
+    value, result, runs = fit.fit_one(rise, 1.0e-9, 50e-15, falling=True)
+    assert result == pytest.approx(1.0e-9, rel=0.005)
+    assert value == pytest.approx(100e-15, rel=0.05)
+    assert runs <= 8

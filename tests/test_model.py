@@ -199,16 +199,20 @@ def test_stepped_table_fails_on_a_missing_period():
 # FIGURES
 
 def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 690e-6)):
-    delays = {edge: {0.05: 1.2e-9, 0.1: 1.0e-9, 0.2: 0.85e-9, 0.3: 0.8e-9, 0.5: 0.9e-9} for edge in ("rise", "fall")}
-    transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3, "wake": 7.8e-9}
-    model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in (0.1, 0.3, 0.5)} for edge in delays}
+    delays = {edge: {0.05: 1.2e-9, 0.1: 1.0e-9, 0.2: 0.85e-9, 0.3: 0.8e-9, 0.4: 0.82e-9, 0.6: 0.9e-9}
+              for edge in ("rise", "fall")}
+    transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3, "wake": 7.8e-9,
+                  "tail": 160e-6, "swing_eye": {"dj_ui": 0.05}}
+    model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in (0.1, 0.3, 0.4, 0.6)}
+                    for edge in delays}
     model_delays["rise"][0.3], model_delays["fall"][0.3] = rise_300, fall_300
     measured = {"delays": model_delays, "gm": dict(zip((3.0, 3.3, 3.6), model_gm)), "offset": model_offset,
-                "wake": 7.8e-9, "runs": 5}
+                "wake": 7.8e-9, "runs": 5, "swing_eye": {"dj_ui": 0.02}}
     return transistor, measured
 
 
-FITTED = {"gm_nominal": 7.1e-4, "gm_slope": 0.01, "input_offset": -0.5e-3, "rise_capacitance": 1.1e-13,
+FITTED = {"gm_nominal": 7.1e-4, "gm_slope": 0.01, "input_offset": -0.5e-3, "tail_current": 1.6e-4,
+          "common_capacitance": 1e-13, "gate_capacitance": 5e-14, "rise_capacitance": 1.1e-13,
           "fall_capacitance": 1.5e-13, "rise_time_constant": 2.5e-9, "fall_time_constant": 2.3e-9,
           "wake_time_constant": 4.6e-9}
 
@@ -223,7 +227,8 @@ def test_figures_compare_model_and_transistors(rise_300, fall_300, model_gm, wor
     eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.2, "errors": 0}
     result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed=dict(FITTED, gm_nominal=7e-4))
     assert result["tpd_300_error_pct"] == pytest.approx(10.0)
-    assert result["tpd_500_error_pct"] == pytest.approx(0.0)
+    assert result["tpd_600_error_pct"] == pytest.approx(0.0)
+    assert result["dj_500_difference_ui"] == pytest.approx(0.03)
     assert result["tpd_error_pct"] == pytest.approx(0.0)
     assert result["gm_difference_pct"] == pytest.approx(worst_gm * 100)
     assert result["model_gm_36_us"] == pytest.approx(model_gm[2] * 1e6)
@@ -238,3 +243,15 @@ def test_figures_leave_the_default_drift_to_tt():
     result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
     assert "default_drift_pct" not in result
     assert result["offset_difference_mv"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("transistor_dj, model_dj", [(0.05, 0.02), (0.02, 0.05)])
+def test_large_swing_dj_difference_in_either_order(transistor_dj, model_dj):
+    transistor, measured = corner_results(0.8e-9, 0.8e-9, -0.5e-3)
+    transistor["swing_eye"], measured["swing_eye"] = {"dj_ui": transistor_dj}, {"dj_ui": model_dj}
+    corner = type("Corner", (), {"name": "fast", "vdd": 1.32})()
+    eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.32, "errors": 0}
+    result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
+    assert result["dj_500_difference_ui"] == pytest.approx(0.03)
+    assert result["transistor_dj_500_ui"] == transistor_dj
+    assert result["tail_current_ua"] == pytest.approx(160)

@@ -1,4 +1,4 @@
-* sawrx preamp gm at VDDIO 3.0, 3.3 and 3.6 V with IN and VREF at 1.0 V
+* sawrx preamp gm and tail current at VDDIO 3.0, 3.3 and 3.6 V
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/sawrx_preamp.spice
@@ -36,6 +36,20 @@ foreach supply 3.0 3.3 3.6
   ac lin 1 1meg 1meg
   let gm_us = mag(i(vshort))*1e6
   echo "gm_$supply = $&gm_us"
+  destroy all
+
+  * FULL SWITCHING
+  * With the pair fully switched, the hold carries the whole tail current
+  * into or out of PRE, which is the limit of the model's transconductor.
+  alter vin dc = @LOW@
+  op
+  let sink_ua = abs(i(lhold))*1e6
+  set sink = $&sink_ua
+  alter vin dc = @HIGH@
+  op
+  let tail_ua = ($sink + abs(i(lhold))*1e6)/2
+  echo "tail_$supply = $&tail_ua"
+  alter vin dc = @VREF@
   destroy all
 end
 .endc

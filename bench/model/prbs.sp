@@ -1,11 +1,11 @@
-* sawrx PRBS at 400 Mb/s, 200 mV either side of VREF, behind the test fixture
+* sawrx PRBS at 400 Mb/s about VREF, behind the test fixture
 .include @HEADER@
 .include @NETLIST@
 @RECEIVER@
 @FIXTURE@
 
 .param vref=@VREF@
-.param low={vref-0.2} high={vref+0.2}
+.param low={vref-@SWING@} high={vref+@SWING@}
 @PATTERN@
 vpd pd_source 0 0
 vclk clk_source 0 0
