@@ -20,6 +20,16 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # Command benches that run no transistors, by the bench name in a row's figure
 OTHER_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed netlist"}
 
+# The RTL and flow benches run at tt alone, so their conditions are their own.
+CONDITIONS = {
+    "logic.failures": "RTL, tt model defaults",
+    "logic.unknown_outputs": "RTL",
+    "flow.setup_slack_ns": "slow and fast Liberty, 5 % derate",
+    "flow.hold_slack_ns": "slow and fast Liberty, 5 % derate",
+    "flow.route_violations": "detailed routing",
+    "flow.gate_unknown_outputs": "routed netlist, zero delay",
+}
+
 # Typical MIM density of the kit's cmim_core card, area and perimeter terms
 MIM_AREA_FARAD = 1.5e-15  # per um2
 MIM_EDGE_FARAD = 40e-18  # per um
@@ -173,6 +183,13 @@ def where_text(text):
     return ", ".join([words[0]] + conditions_text(words[1:]))
 
 
+def where_of(figure, printed):
+    """The conditions of a row's worst value, in words, or "" where it has none."""
+    if not printed:
+        return ""
+    return CONDITIONS.get(figure) or where_text(printed)
+
+
 def conditions_text(words):
     parts = []
     for word in words:
@@ -253,7 +270,7 @@ def read_run(folder, configuration, root):
             "about": about,
             "limit": limit,
             "worst": " ".join(filter(None, [line["Worst"], unit])) if line["Worst"] else "",
-            "where": where_text(line["Where"]) if line["Where"] else "",
+            "where": where_of(row["figure"], line["Where"]),
             "source": source,
             "status": status,
             "pending": item.get("pending", ""),

@@ -35,7 +35,7 @@ fi
 
 results=$out/work/results/ihp-sg13g2/sawrx_wake/base
 logs=$out/work/logs/ihp-sg13g2/sawrx_wake/base
-for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json" "$logs/6_report.json"; do
   [[ -s $file ]] || { echo "error: the flow left no $file" >&2; exit 1; }
 done
 
@@ -64,4 +64,5 @@ if ! iverilog -g2012 -gno-specify -o "$out/reset_gate.vvp" -s sawrx_wake_reset "
 fi
 
 cd "$root"
-python3 -m sawrx_meas.flow --route "$logs/5_2_route.json" --reset "$out/reset_gate.log" "$out/sta_slow.log" "$out/sta_fast.log"
+python3 -m sawrx_meas.flow --route "$logs/5_2_route.json" --reset "$out/reset_gate.log" --report "$logs/6_report.json" \
+  "$out/sta_slow.log" "$out/sta_fast.log"

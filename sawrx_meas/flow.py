@@ -48,15 +48,35 @@ def read_violations(path):
     return value
 
 
+def read_area(path):
+    """(cell area, die area) in um2 from the flow's final report metrics."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON ({error})") from None
+    areas = []
+    for key in ("finish__design__instance__area", "finish__design__die__area"):
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path}: no positive {key}")
+        areas.append(float(value))
+    return tuple(areas)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sawrx_meas.flow")
     parser.add_argument("--route", type=Path, required=True, help="metrics of the detailed-routing step")
     parser.add_argument("--reset", type=Path, required=True, help="log of the reset test on the routed netlist")
+    parser.add_argument("--report", type=Path, required=True, help="metrics of the flow's final report")
     parser.add_argument("sta", type=Path, nargs="+", help="one STA log for each corner")
     args = parser.parse_args(argv)
     try:
         slacks = [read_slack(path) for path in args.sta]
         violations = read_violations(args.route)
+        cell_area, die_area = read_area(args.report)
         if not args.reset.is_file():
             raise MeasureError(f"{args.reset}: no such file")
         reset = read_figures(args.reset.read_text(errors="replace"), ["unknown_outputs", "samples"], args.reset)
@@ -69,6 +89,8 @@ def main(argv=None):
         "hold_slack_ns": min(hold for _, hold in slacks),
         "route_violations": violations,
         "gate_unknown_outputs": reset["unknown_outputs"],
+        "cell_area_um2": cell_area,
+        "die_area_um2": die_area,
     })
     return 0
 

@@ -212,3 +212,15 @@ def test_plots_without_matplotlib_fail_and_write_nothing(case, tmp_path, monkeyp
     assert datasheet.main(["--run", str(case / "run"), "--out", str(out)], case) == 1
     assert "matplotlib" in capsys.readouterr().err
     assert not out.exists()
+
+
+
+@pytest.mark.parametrize("figure, printed, words", [
+    ("flow.setup_slack_ns", "tt", "slow and fast Liberty, 5 % derate"),
+    ("flow.hold_slack_ns", "tt", "slow and fast Liberty, 5 % derate"),
+    ("logic.unknown_outputs", "tt", "RTL"),
+    ("tpd.tpd_ns", "slow temp=105 vref=0.8", "slow, 105 C, VREF 0.8 V"),
+    ("flow.setup_slack_ns", "", ""),
+])
+def test_rows_of_the_rtl_and_flow_name_their_own_conditions(figure, printed, words):
+    assert datasheet.where_of(figure, printed) == words

@@ -23,10 +23,12 @@ def test_slack_lines_are_read():
 
 @pytest.mark.parametrize("order", [["sta_slow.log", "sta_fast.log"], ["sta_fast.log", "sta_slow.log"]])
 def test_worst_of_each_slack_is_taken_in_either_order(order, capsys):
-    arguments = ["--route", str(CASES / "route.json"), "--reset", str(CASES / "reset_gate.log")]
+    arguments = ["--route", str(CASES / "route.json"), "--reset", str(CASES / "reset_gate.log"),
+                 "--report", str(CASES / "report.json")]
     assert flow.main(arguments + [str(CASES / name) for name in order]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["setup_slack_ns = 0.9884", "hold_slack_ns = 0.0743", "route_violations = 3", "gate_unknown_outputs = 4"]
+    assert lines == ["setup_slack_ns = 0.9884", "hold_slack_ns = 0.0743", "route_violations = 3", "gate_unknown_outputs = 4",
+                     "cell_area_um2 = 948.931", "die_area_um2 = 22500"]
 
 
 @pytest.mark.parametrize("name", ["sta_garbled.log", "sta_cut.log", "sta_missing.log"])
@@ -37,13 +39,23 @@ def test_bad_timing_log_fails(name):
 
 @pytest.mark.parametrize("name", ["route_no_count.json", "route_cut.json", "route_missing.json"])
 def test_bad_route_metrics_fail(name, capsys):
-    arguments = ["--route", str(CASES / name), "--reset", str(CASES / "reset_gate.log"), str(CASES / "sta_slow.log")]
+    arguments = ["--route", str(CASES / name), "--reset", str(CASES / "reset_gate.log"), "--report", str(CASES / "report.json"),
+                 str(CASES / "sta_slow.log")]
     assert flow.main(arguments) == 1
     assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("name", ["reset_cut.log", "reset_missing.log"])
 def test_bad_reset_log_fails(name, capsys):
-    arguments = ["--route", str(CASES / "route.json"), "--reset", str(CASES / name), str(CASES / "sta_slow.log")]
+    arguments = ["--route", str(CASES / "route.json"), "--reset", str(CASES / name), "--report", str(CASES / "report.json"),
+                 str(CASES / "sta_slow.log")]
+    assert flow.main(arguments) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name", ["report_no_die.json", "report_cut.json", "report_missing.json"])
+def test_bad_area_report_fails(name, capsys):
+    arguments = ["--route", str(CASES / "route.json"), "--reset", str(CASES / "reset_gate.log"),
+                 "--report", str(CASES / name), str(CASES / "sta_slow.log")]
     assert flow.main(arguments) == 1
     assert capsys.readouterr().out == ""
