@@ -342,6 +342,50 @@ def mim_filter(path):
     return count, area, area * MIM_AREA_FARAD + edge * MIM_EDGE_FARAD
 
 
+def device_area(path, skip=()):
+    """Sum of W x L (um2) of the transistors and rppd resistors in a schematic, leaving out the instances in skip."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    total, count = 0.0, 0
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x") or words[0] in skip:
+            continue
+        if not any(word.startswith(("sg13_hv_", "sg13_lv_")) or word == "rppd" for word in words):
+            continue
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = (number(sizes[key].rstrip("u"), f"{path}: {words[0]}") for key in ("w", "l"))
+        except KeyError:
+            raise MeasureError(f"{path}: {words[0]} gives no w or l") from None
+        total += width * length
+        count += 1
+    if not count:
+        raise MeasureError(f"{path}: no transistor or resistor")
+    return total
+
+
+def area_estimate(root, drawn):
+    """Areas (um2) of the blocks not drawn, scaled from their device area by the drawn cells' ratio of cell area
+    to device area, with that ratio. drawn is {cell: bounding-box area}."""
+    spice = root / "spice"
+    ratio = sum(drawn.values()) / sum(device_area(spice / f"{cell}.spice") for cell in drawn)
+    blocks = {"sawrx_pdlvl": (), "sawrx_preamp": ("xpair",), "sawrx_gain": (), "sawrx_lshift": (), "sawrx_outbuf": (),
+              "sawrx": ()}
+    return {block: ratio * device_area(spice / f"{block}.spice", skip) for block, skip in blocks.items()}, ratio
+
+
+def printed_figure(folder, bench, name):
+    """A figure that a bench printed at tt, from its log in a signoff run folder."""
+    logs = sorted((folder / "spec" / bench / "tt").glob("*.log"))
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            key, _, value = line.partition("=")
+            if key.strip() == name:
+                return number(value.strip(), f"{log}: {name}")
+    raise MeasureError(f"{folder}/spec/{bench}/tt: no log prints {name}")
+
+
 def wake_timing(rtl, constraints):
     """WAKE_CYCLES of the sequencer and its clock period (ns) from the flow's constraints."""
     for path in (rtl, constraints):
@@ -433,7 +477,7 @@ def figure(image, caption):
     return f".. figure:: img/{image}\n   :alt: {caption.split(',')[0]}\n\n   {escape(caption)}\n"
 
 
-def rows_file(runs, label, pending, mim, timing):
+def rows_file(runs, label, pending, mim, timing, areas):
     """doc/datasheet_rows.rst: every part that comes from the signoff run and the design files."""
     sawrx = runs["sawrx"]
     words = []
@@ -459,6 +503,12 @@ def rows_file(runs, label, pending, mim, timing):
                                       f"{check.upper()} {found[0]['status']}, {found[0]['text']}"))
     count, area, capacitance = mim
     cycles, period = timing
+    estimates, ratio, sequencer, die = areas
+    drawn = sum(runs[name]["report"]["figures"][f"{name}.area_um2"] for name in ("sawrx_pair", "sawrx_bias"))
+    rest = sum(estimates.values())
+    words += [substitution("rest_area", f"{rest:.0f} um2"), substitution("area_ratio", f"{ratio:.1f}"),
+              substitution("macro_area", f"{drawn + rest + area:.0f} um2"),
+              substitution("sequencer_area", f"{sequencer:.0f} um2"), substitution("sequencer_die", f"{die:.0f} um2")]
     words += [substitution("mim_count", str(count)), substitution("mim_area", f"{area:.0f} um2"),
               substitution("mim_capacitance", f"{capacitance * 1e12:.1f} pF"),
               substitution("wake_cycles", str(cycles)), substitution("clock_period", f"{period:g} ns"),
@@ -531,7 +581,13 @@ def generate(args, root):
         pending = read_pending(root / "signoff" / "pending")
         mim = mim_filter(root / "spice" / "sawrx.spice")
         timing = wake_timing(root / "rtl" / "sawrx_wake.sv", root / "flow" / "sawrx_wake.sdc")
-        files = {out / "datasheet_rows.rst": rows_file(runs, label, pending, mim, timing)}
+        drawn = {name: runs[name]["report"]["figures"].get(f"{name}.area_um2") for name in ("sawrx_pair", "sawrx_bias")}
+        if not all(isinstance(value, (int, float)) and value > 0 for value in drawn.values()):
+            raise MeasureError("the drawn cells' reports hold no positive area")
+        flow = Path(args.run) / "sawrx"
+        areas = (*area_estimate(root, drawn), printed_figure(flow, "flow", "cell_area_um2"),
+                 printed_figure(flow, "flow", "die_area_um2"))
+        files = {out / "datasheet_rows.rst": rows_file(runs, label, pending, mim, timing, areas)}
         corners = [corner["name"] for corner in runs["sawrx"]["corners"]]
         images = {"sawrx_dcd.png": ("dcd", dcd_points(runs["sawrx"]), corners, label, {})}
         agreement_label = None

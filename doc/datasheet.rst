@@ -287,7 +287,11 @@ Area
 
 The input pair and the bias core are drawn. Their areas are signoff's
 bounding boxes from the runs of their own configurations, and the wiring is
-the extracted capacitance.
+the extracted capacitance. The other blocks are not drawn yet, so their area
+is an estimate from the schematics: the sum of W x L of their transistors and
+rppd resistors, scaled by the drawn cells' ratio of cell area to that sum
+(|area_ratio|). The VREF filter's MIM capacitors are counted at their plate
+area.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +313,19 @@ the extracted capacitance.
      -
      - not drawn, |mim_count| cap_cmim of |mim_capacitance| in all
    * - sawrx_pdlvl, the rest of sawrx_preamp, sawrx_gain, sawrx_lshift,
-       sawrx_outbuf
+       sawrx_outbuf, the filter's resistor
+     - |rest_area|
      -
+     - not drawn, estimated from the schematics
+   * - whole receiver
+     - |macro_area|
      -
-     - not drawn
+     - drawn cells, estimates and MIM plates, without wiring between blocks
+   * - sawrx_wake (sequencer)
+     - |sequencer_area| of cells
+     -
+     - routed by the flow, in a die of |sequencer_die| that the kit's power
+       ring sets
 
 The MIM area is the sum of the cap_cmim sizes in the top-level schematic,
 and its capacitance is the typical one of the kit's model.
