@@ -326,6 +326,17 @@ Verilog-A model and its fit
   model_defaults (120 %, the offset moving from -0.5 to +0.1 mV)
   (runs fault_model_gm_supply, fault_model_offset_sign and fault_tt).
 
+- With the pair written as two square-law devices on a common node of
+  fixed capacitance (100 fF, the extracted pair and its well), the model's
+  rise at 400 mV was already slower than the transistors' at slow, 105 C
+  (1.124 against 1.077 ns), so a fit of that capacitance had nowhere to go,
+  and the 600 mV error was 12.9 % with a DJ difference of 0.035 UI on the
+  500 mV PRBS. The input edge also reaches the common node through the IN
+  side's gate capacitance, which lifts the node before the tail current
+  does. A fitted coupling from IN to the common node (27 fF there) brought
+  the 600 mV error to 7.9 % and the DJ difference to 0.015 UI (model bench,
+  slow, 105 C, working runs on the circuit before the large-swing change).
+
 Wake-up sequencer and flow
 --------------------------
 
