@@ -10,7 +10,7 @@ from common import LayoutError, layer_map  # noqa: E402
 
 # Rules of "SG13G2 Layout Rules" that we measure ourselves, in um.
 LATCHUP_RULE = "LU.b"
-LATCHUP_DISTANCE = 20.0  # N+ active outside an n-well to the nearest pSD substrate tie
+LATCHUP_DISTANCE = 20.0  # N+ active outside an n-well to the nearest contacted pSD substrate tie
 
 # rule, metal, line wider than, parallel run above, least space
 WIDE_SPACING = [
@@ -62,11 +62,13 @@ def latchup(layout, top):
     select = region(layout, top, "pSD.drawing")
     block = region(layout, top, "nSD.block")
     well = region(layout, top, "NWell.drawing")
+    contacts = region(layout, top, "Cont.drawing")
 
+    # A P+ island counts as a tie only with a contact on it, as in the kit's ptap.
     frame = db.Region(top.bbox().enlarged(1, 1))
     pwell = frame - well
     n_active = (active - (select + block)) & pwell
-    ties = active & select & pwell
+    ties = (active & select & pwell).overlapping(contacts)
     if n_active.is_empty():
         return None
     if ties.is_empty():
@@ -100,20 +102,57 @@ def _circle(radius):
 # WIDE-METAL SPACING
 
 def wide_spacing(layout, top, metal, width, run, space):
-    """Least space (um) beside a line wider than width over a parallel run above run, or None if there is none
-    within the search reach."""
+    """Least space (um) held beside a line wider than width over a parallel run above run, or None if there is
+    none within the search reach."""
     dbu = layout.dbu
     lines = region(layout, top, metal + ".drawing")
     half = int(round(width / dbu / 2))
     wide = lines.sized(-half).sized(half)
-
-    # Shielding stays off, because each wide line would otherwise shield itself from its own copy in lines.
     if wide.is_empty():
         return None
-    pairs = lines.separation_check(wide, int(round(_reach(space) / dbu)), False, db.Region.Euclidian, None,
-                                   int(round(run / dbu)) + 1, None, False)
-    distances = [pair.distance() for pair in pairs.each()]
-    return min(distances) * dbu if distances else None
+    reach = int(round(_reach(space) / dbu))
+    run_dbu = int(round(run / dbu))
+
+    # Each neighbour is judged whole, so a jog in its edge does not cut the run in two. Shielding stays off,
+    # because each wide line would otherwise shield itself from its own copy in lines.
+    least = None
+    for neighbour in lines.interacting(wide.sized(reach)).each():
+        pairs = db.Region(neighbour).separation_check(wide, reach, False, db.Region.Projection, None, None, None,
+                                                     False)
+        found = _space_over_run(pairs, run_dbu)
+        if found is not None and (least is None or found < least):
+            least = found
+    return least * dbu if least is not None else None
+
+
+def _space_over_run(pairs, run):
+    """The least space (dbu) at which the wide line's faces seen by one neighbour join into a run above run."""
+    faces = {}
+    for pair in sorted(pairs.each(), key=lambda pair: pair.distance()):
+        edge = pair.second
+        length = edge.length()
+        if length == 0:
+            continue
+        direction = (round(edge.dx() / length, 6), round(edge.dy() / length, 6))
+        ends = sorted(point.x * direction[0] + point.y * direction[1] for point in (edge.p1, edge.p2))
+        spans = faces.setdefault(direction, [])
+        spans.append(ends)
+        if _longest(spans) > run:
+            return pair.distance()
+    return None
+
+
+def _longest(spans):
+    """Longest stretch covered by overlapping or touching spans."""
+    longest = 0
+    start = end = None
+    for low, high in sorted(spans):
+        if end is None or low > end:
+            start, end = low, high
+        else:
+            end = max(end, high)
+        longest = max(longest, end - start)
+    return longest
 
 
 def _reach(space):

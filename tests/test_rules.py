@@ -37,7 +37,7 @@ def run_script(*paths):
 def latchup_layout(tmp_path, gap):
     """A 1 um substrate tie and a 1 um N+ area whose far edge lies gap from the tie."""
     return draw(tmp_path / "latchup.gds", [
-        ("Activ", 0, 0, 1, 1), ("pSD", -0.1, -0.1, 1.1, 1.1),
+        ("Activ", 0, 0, 1, 1), ("pSD", -0.1, -0.1, 1.1, 1.1), ("Cont", 0.42, 0.42, 0.58, 0.58),
         ("Activ", gap, 0, gap + 1, 1),
     ])
 
@@ -55,6 +55,21 @@ def test_latchup_without_tie_fails(tmp_path):
     layout, top = rules.read(path)
     assert math.isinf(rules.latchup(layout, top))
     assert run_script(path).returncode == 1
+
+
+@pytest.mark.parametrize("contacted", [False, True])
+def test_only_a_contacted_island_is_a_tie(tmp_path, contacted):
+    # A P+ island 4 um from the far side of the N+ area, and a contacted tie 30 um from it
+    island = [("Activ", 0, 0, 1, 1), ("pSD", -0.1, -0.1, 1.1, 1.1)]
+    if contacted:
+        island.append(("Cont", 0.42, 0.42, 0.58, 0.58))
+    path = draw(tmp_path / "island.gds", island + [
+        ("Activ", 4, 0, 5, 1),
+        ("Activ", 34, 0, 35, 1), ("pSD", 33.9, -0.1, 35.1, 1.1), ("Cont", 34.42, 0.42, 34.58, 0.58),
+    ])
+    layout, top = rules.read(path)
+    assert rules.latchup(layout, top) == pytest.approx(4 if contacted else 30, abs=0.05)
+    assert (run_script(path).returncode == 0) == contacted
 
 
 def test_latchup_ignores_n_active_in_a_well(tmp_path):
@@ -120,6 +135,31 @@ def test_run_at_threshold_is_not_counted(tmp_path, rule, metal, width, run, spac
     path = spacing_layout(tmp_path, metal, width + 0.01, run, close)
     assert spacing(path, rule) is None
     assert f"{rule} pass" in run_script(path).stdout
+
+
+@pytest.mark.parametrize("near, far", [(0.22, 0.225), (0.225, 0.22)])
+def test_jog_in_the_neighbour_does_not_split_the_run(tmp_path, near, far):
+    # A 0.5 um Metal2 line beside a 0.2 um one that steps by 5 nm halfway along 1.8 um
+    path = draw(tmp_path / "jog.gds", [
+        ("Metal2", 0, -5, 0.5, 6.8),
+        ("Metal2", 0.5 + near, 0, 0.7 + near, 0.9),
+        ("Metal2", 0.5 + far, 0.9, 0.7 + far, 1.8),
+    ])
+    assert spacing(path, "M2.e") == pytest.approx(0.225)
+    result = run_script(path)
+    assert result.returncode == 1
+    assert "M2.e FAIL" in result.stdout
+
+
+def test_two_short_neighbours_are_two_runs(tmp_path):
+    # Two 0.9 um pieces in line with a gap, each too short for the rule
+    path = draw(tmp_path / "pieces.gds", [
+        ("Metal2", 0, -5, 0.5, 6.8),
+        ("Metal2", 0.72, 0, 0.92, 0.9),
+        ("Metal2", 0.72, 1.2, 0.92, 2.1),
+    ])
+    assert spacing(path, "M2.e") is None
+    assert "M2.e pass" in run_script(path).stdout
 
 
 # BAD INPUT
