@@ -1,6 +1,7 @@
 """Jitter and eye opening of the receiver output for a PRBS input."""
 
 import argparse
+import bisect
 import cmath
 import math
 import sys
@@ -13,6 +14,10 @@ INTERVAL = 2.5e-9
 START = 5e-9
 EDGE = 100e-12
 SHORT_BITS = 127
+
+# The eye must hold its height over the middle 0.8 UI. That is the width the DJ bound (0.1 UI) leaves, less
+# 0.1 UI for OUT's own edges, so the height closes as DJ nears its bound, well before a bit is lost.
+WINDOW_UI = 0.4
 
 
 def prbs7(count, state=0x7F):
@@ -31,16 +36,20 @@ def crossing_phase(moments, start, interval):
     return phase, offsets
 
 
-def measure_eye(time, out, threshold, bits, start, interval, settle):
-    """DJ and eye width in UI and eye height in volts at the eye's centre.
+def measure_eye(time, out, threshold, bits, start, interval, settle, window=WINDOW_UI):
+    """DJ and eye width in UI, and the eye height in volts over the middle of the eye.
 
-    Bit k is sent from start + k * interval. The output is judged from settle on, and each
-    sample at the centre is compared with the bit sent at the latency that fits best, so a
-    wrong bit closes the height to zero or below. Returns a dict with dj_ui, width_ui, height_v,
+    Bit k is sent from start + k * interval. The output is judged from settle on. The eye's centre lies
+    midway between the latest crossing and the earliest next one. Each sample at the centre is compared
+    with the bit sent at the latency that fits best. The height is the lowest of the ones less the highest
+    of the zeros anywhere within window UI either side of the centre, so a wrong bit, a slow edge or an edge
+    that wanders into the window closes it to zero or below. Returns a dict with dj_ui, width_ui, height_v,
     errors, phase_s and latency.
     """
     if settle < start or settle >= time[-1]:
         raise MeasureError(f"settle time {settle:.4g} s is outside the record")
+    if not 0 <= window < 0.5:
+        raise MeasureError(f"eye window of {window} UI either side of the centre is not inside one bit")
     moments = sorted(moment for direction in (1, -1) for moment in crossings(time, out, threshold, direction)
                      if moment >= settle)
     if len(moments) < 10:
@@ -48,23 +57,26 @@ def measure_eye(time, out, threshold, bits, start, interval, settle):
     phase, offsets = crossing_phase(moments, start, interval)
     spread = (max(offsets) - min(offsets)) / interval
 
-    centre = phase + sum(offsets) / len(offsets) + interval / 2
-    first = math.ceil((settle - start - centre) / interval)
+    centre = phase + (max(offsets) + min(offsets)) / 2 + interval / 2
+    reach = window * interval
+    first = math.ceil((settle + reach - start - centre) / interval)
     samples = []
     index = first
-    while start + index * interval + centre <= time[-1]:
-        samples.append((index, value_at(time, out, start + index * interval + centre)))
+    while start + index * interval + centre + reach <= time[-1]:
+        moment = start + index * interval + centre
+        samples.append((index, value_at(time, out, moment), _extremes(time, out, moment - reach, moment + reach)))
         index += 1
     best = None
     for latency in range(0, 5):
-        judged = [(bits[index - latency], level) for index, level in samples if 0 <= index - latency < len(bits)]
+        judged = [(bits[index - latency], level, extremes) for index, level, extremes in samples
+                  if 0 <= index - latency < len(bits)]
         if len(judged) < len(samples) // 2 or not judged:
             continue
-        ones = [level for bit, level in judged if bit]
-        zeros = [level for bit, level in judged if not bit]
+        ones = [extremes[0] for bit, level, extremes in judged if bit]
+        zeros = [extremes[1] for bit, level, extremes in judged if not bit]
         if not ones or not zeros:
             continue
-        errors = sum((level > threshold) != bool(bit) for bit, level in judged)
+        errors = sum((level > threshold) != bool(bit) for bit, level, extremes in judged)
         if best is None or errors < best[0]:
             best = (errors, min(ones) - max(zeros), latency)
     if best is None:
@@ -72,6 +84,13 @@ def measure_eye(time, out, threshold, bits, start, interval, settle):
     errors, height, latency = best
     return {"dj_ui": spread, "width_ui": 1 - spread, "height_v": height, "errors": errors,
             "phase_s": phase, "latency": latency}
+
+
+def _extremes(time, out, begin, end):
+    """Lowest and highest output from begin to end, the interpolated ends included."""
+    values = [value_at(time, out, begin), value_at(time, out, end)]
+    values += out[bisect.bisect_right(time, begin):bisect.bisect_left(time, end)]
+    return min(values), max(values)
 
 
 def fold(time, out, start, interval, settle, phase, points=25):
@@ -84,6 +103,30 @@ def fold(time, out, start, interval, settle, phase, points=25):
         folded.append((position, value_at(time, out, moment)))
         moment += step
     return sorted(folded)
+
+
+def traces(time, out, start, interval, settle, phase):
+    """The output cut into traces two unit intervals long, as an oscilloscope folds an eye.
+
+    Each trace is a list of (time in UI, volts) running from 0 to 2 UI, with the crossings at 0.5 and
+    1.5 UI, and holds the record's own points between its interpolated ends. Traces begin at settle or
+    later and the last one ends inside the record.
+    """
+    if not time or settle >= time[-1]:
+        raise MeasureError(f"settle time {settle:.4g} s is outside the record")
+    span = 2 * interval
+    origin = start + phase - interval / 2
+    begin = origin + math.ceil((max(settle, time[0]) - origin) / span) * span
+    folded = []
+    while begin + span <= time[-1]:
+        end = begin + span
+        first, last = bisect.bisect_right(time, begin), bisect.bisect_left(time, end)
+        trace = [(0.0, value_at(time, out, begin))]
+        trace += [((moment - begin) / interval, level) for moment, level in zip(time[first:last], out[first:last])]
+        trace.append((2.0, value_at(time, out, end)))
+        folded.append(trace)
+        begin = end
+    return folded
 
 
 def main(argv=None):

@@ -79,6 +79,44 @@ def test_a_wrong_bit_closes_the_eye():
     assert result["height_v"] <= 0
 
 
+@pytest.mark.parametrize("rise, fall", [(0.9e-9, 1.65e-9), (1.65e-9, 0.9e-9)])
+def test_jitter_closes_the_height_before_a_bit_is_lost(rise, fall):
+    bits = eye.prbs7(127)
+    time, values = output(bits, rise, fall)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["dj_ui"] == pytest.approx(0.3, abs=0.005)
+    assert result["errors"] == 0
+    assert result["height_v"] <= 0
+    assert eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE, window=0)["height_v"] == \
+        pytest.approx(SWING, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.9e-9, 1.025e-9), (1.025e-9, 0.9e-9)])
+def test_small_jitter_keeps_the_eye_open(rise, fall):
+    bits = eye.prbs7(127)
+    time, values = output(bits, rise, fall)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["dj_ui"] == pytest.approx(0.05, abs=0.005)
+    assert result["height_v"] == pytest.approx(SWING, rel=1e-3)
+
+
+def test_slow_edges_close_the_height_at_the_window_ends():
+    # Edges of 0.5 UI reach 70 % of their swing 0.1 UI past the crossing, where the window ends.
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 0.9e-9, edge=0.5 * INTERVAL)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    assert result["height_v"] == pytest.approx(0.4 * SWING, rel=0.02)
+    assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("window", [-0.1, 0.5])
+def test_a_window_outside_the_bit_fails(window):
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE, window=window)
+
+
 def test_a_flat_output_fails():
     time = [index * 1e-11 for index in range(40000)]
     with pytest.raises(MeasureError):
@@ -94,6 +132,35 @@ def test_fold_places_crossings_at_half_and_one_and_a_half_ui():
     centre = [level for position, level in folded if abs(position - 1.0) < 0.02]
     assert all(0.2 * SWING < level < 0.8 * SWING for level in near_half if level not in (0.0, SWING))
     assert all(level in (0.0, SWING) for level in centre)
+
+
+def test_traces_fold_the_edges_onto_the_crossings():
+    # Rising edges 0.05 UI early and falling edges 0.05 UI late about the mean crossing
+    bits = eye.prbs7(127)
+    time, values = output(bits, 0.9e-9, 1.15e-9)
+    result = eye.measure_eye(time, values, SWING / 2, bits, START, INTERVAL, SETTLE)
+    folded = eye.traces(time, values, START, INTERVAL, SETTLE, result["phase_s"])
+    assert len(folded) == 59  # 2 UI each from 24.8 ns, the first start past SETTLE, to the record's end
+    rising, falling = [], []
+    for trace in folded:
+        assert trace[0][0] == 0.0 and trace[-1][0] == 2.0
+        assert all(later[0] > earlier[0] for earlier, later in zip(trace, trace[1:]))
+        for (position, level), (_, following) in zip(trace, trace[1:]):
+            if level < SWING / 2 <= following:
+                rising.append(position % 1)
+            elif level >= SWING / 2 > following:
+                falling.append(position % 1)
+    for earlier, later in zip(folded, folded[1:]):
+        assert earlier[-1][1] == pytest.approx(later[0][1])
+    assert rising and falling
+    assert all(abs(position - 0.45) < 0.01 for position in rising)
+    assert all(abs(position - 0.55) < 0.01 for position in falling)
+
+
+def test_traces_fail_past_the_record():
+    time, values = output(eye.prbs7(127), 0.9e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        eye.traces(time, values, START, INTERVAL, time[-1] + 1e-9, 0.0)
 
 
 def test_post_script_reports_the_eye(tmp_path, monkeypatch, capsys):
