@@ -149,7 +149,9 @@ def draw():
     tie_length = 2 * (HALF_CHANNEL + FINGER_WIDTH)
     for x in (TIE_X, mirror_x(TIE_X)):
         pcell(top, "ntap1", {"w": "1u", "l": f"{tie_length:g}u"}, x - 0.5, -tie_length / 2)
-    tie_ring(top, "ptap1", well_x1 - RING_GAP, -well_y - RING_GAP, well_x2 + RING_GAP, well_y + RING_GAP)
+    ring = tie_ring(top, "ptap1", well_x1 - RING_GAP, -well_y - RING_GAP, well_x2 + RING_GAP, well_y + RING_GAP)
+    middle = ring.center().x
+    label(top, "Metal1", "SUB", middle - 0.5, ring.bottom + 0.08, middle + 0.5, ring.bottom + 0.92)
     return layout
 
 

@@ -1,4 +1,4 @@
-.subckt sawrx_pair G1 G2 D1 D2 S
+.subckt sawrx_pair G1 G2 D1 D2 S SUB
 
 * ROW 1 (dummy A B dummy)
 xd11 S S S S sg13_hv_pmos w=10u l=0.5u ng=1 $ end dummy

@@ -11,7 +11,7 @@ xcas3 common BPC tail VDDIO sg13_hv_pmos w=20u l=0.5u ng=2 $ cascode of the bias
 xcas4 common BPC tail VDDIO sg13_hv_pmos w=20u l=0.5u ng=2 $ cascode of the bias unit
 
 * INPUT PAIR
-xpair IN VREF mirror PRE common sawrx_pair
+xpair IN VREF mirror PRE common VSS sawrx_pair
 
 * MIRROR LOAD
 xload1 mirror mirror VSS VSS sg13_hv_nmos w=10u l=1.2u ng=2 $ 12 um2 and gm half the pair's, 1.4 mV offset sigma
