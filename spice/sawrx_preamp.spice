@@ -12,6 +12,7 @@ xcas4 common BPC tail VDDIO sg13_hv_pmos w=20u l=0.5u ng=2 $ cascode of the bias
 
 * INPUT PAIR
 xpair IN VREF mirror PRE common VSS sawrx_pair
+xpair_well common VSS ddnwpsub w=17.1u l=27.1u $ pair's n-well junction, 463.4 um2 and 88.4 um, which extraction leaves out
 
 * MIRROR LOAD
 xload1 mirror mirror VSS VSS sg13_hv_nmos w=10u l=1.2u ng=2 $ 12 um2 and gm half the pair's, 1.4 mV offset sigma
