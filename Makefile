@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := sawrx_pair sawrx_bias
-BENCHES := tpd dcd dcd800 offset gm func wake pdcurrent power vrefkick loopgain startup kick model eye
+BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])))')
 TYPICAL := $(addprefix sim-,$(BENCHES))
 
 .PHONY: all sim check test signoff stimulus layout rules picture $(TYPICAL)
@@ -11,13 +11,23 @@ TYPICAL := $(addprefix sim-,$(BENCHES))
 all: check
 
 # TYPICAL CORNER
+# Each bench keeps its exit status, so one failure lets the others run, and sim fails once all are printed.
 sim: $(TYPICAL)
-	@cat $(foreach bench,$(BENCHES),build/sim/$(bench).txt)
+	@test -n "$(BENCHES)" || { echo "error: no [[bench]] found in $(CONFIG)" >&2; exit 1; }
+	@failed=""; for bench in $(BENCHES); do \
+		cat build/sim/$$bench.txt 2>/dev/null || echo "$$bench: no output"; \
+		status=$$(cat build/sim/$$bench.status 2>/dev/null); \
+		[ "$$status" = 0 ] || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "FAILED at tt (a run failed or a row was missed):$$failed"; exit 1; fi; \
+	echo "Every bench ran at tt and met its rows: $(BENCHES)"
 
-$(TYPICAL): sim-%: stimulus model
+# The flow bench takes NUM_CORES, so it is held to one core like the rest.
+$(TYPICAL): sim-%: stimulus layout model
 	@mkdir -p build/sim
-	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$* -j 1 > build/sim/$*.txt \
-		|| echo "$*: a row was missed or a run failed" >> build/sim/$*.txt
+	@rm -f build/sim/$*.status
+	NUM_CORES=1 signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$* -j 1 > build/sim/$*.txt 2>&1; \
+		echo $$? > build/sim/$*.status
 
 # GENERATED STIMULUS
 stimulus: bench/prbs5.sp
