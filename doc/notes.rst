@@ -143,6 +143,39 @@ Input pair layout
   ground in the simulated netlist, so the ring needs no VSS port and the
   schematic keeps its five ports.
 
+- The substrate ring had no port, so the simulated netlists tied its node to
+  ground through signoff's own path and assumed a tie the layout did not
+  show. The ring now carries the label SUB on its Metal1 band, sawrx_pair has
+  SUB as its sixth port, and the preamp ties it to VSS. DRC, LVS and the
+  fault pass, the wiring stays 62 fF, and gm_supply reads 0.974 % (signoff
+  run of signoff/sawrx_pair.toml). The delay is unchanged (tpd at slow,
+  105 C, VREF 0.8 V, 1.2337 ns before and after).
+- The kit's extraction leaves out n-well junctions, because Magic's tech file
+  has no values for the n-well yet, so the common node of the pair carried
+  only its 51 fF of wiring. The kit has no plain n-well diode either. The
+  preamp now adds the pair's well (17.1 by 27.1 um, 463.4 um2 and 88.4 um)
+  as the isolation box's n-well to substrate diode (ddnwpsub), which gives
+  80 fF at 0 V and 46 to 49 fF from 1.7 to 2.2 V at tt (standalone AC run of
+  the diode). At slow, 105 C, VREF 0.8 V tpd rose from 1.234 to 1.261 ns,
+  all of it on the rising edge (1.2337 to 1.2608 ns, fall 1.2280 to
+  1.2313 ns). At slow the DCD rose from 1.43 to 2.01 % UI to 3.45 to
+  4.37 % UI over the four conditions of the row, the worst now at -40 C,
+  VREF 0.8 V, while at fast, where the rise was the faster edge, it fell
+  from 1.54 to 2.08 % UI to 0.21 to 0.91 % UI (signoff sim, extracted pair
+  and bias). The rising output waits
+  on the common node slewing up, as in the large-swing case of the review,
+  and that node now carries about twice the capacitance. The model follows
+  the slower edge: at slow its DJ on the long PRBS rose from 0.0163 to
+  0.0474 UI and its 300 mV error from 6.93 to 9.30 % (model bench).
+- Our rule script judged each edge piece of a wide line's neighbour alone, as
+  the kit's deck does, so a 0.2 um Metal2 line with a 5 nm jog halfway along
+  1.8 um, 0.22 um from a 0.5 um line, passed M2.e because neither piece was
+  longer than 1 um. Each neighbour is now judged whole, and the faces of the
+  wide line that it sees are joined before the run is taken. Both drawn
+  cells read as before.
+- The script also counted any P+ outside an n-well as a substrate tie, even
+  a bare island with no contact. Only P+ with a contact on it counts now.
+
 Bias layout
 -----------
 
@@ -326,6 +359,21 @@ Verilog-A model and its fit
   model_defaults (120 %, the offset moving from -0.5 to +0.1 mV)
   (runs fault_model_gm_supply, fault_model_offset_sign and fault_tt).
 
+- The eye height was read at one phase, the eye's centre, of a rail-to-rail
+  OUT, so it read 100 % even at 0.150 UI of DJ and could only fail once a bit
+  was wrong. It is now the lowest one less the highest zero anywhere within
+  0.4 UI of the centre, which lies midway between the latest crossing and
+  the earliest next one. On a synthetic PRBS with 0.3 UI of DJ it reads 0 V
+  with no wrong bit, while the old figure still read the full swing. Read
+  again from the waveforms of signoff sim runs, the transistor eye at tt
+  gives 99.87 % (eye bench before the well diode), and the model eye at slow
+  97.79 % before the well diode and 94.94 % after it, where the centre alone
+  gave 100 % in both. The model eye at fast gives 99.45 % after it. A
+  window of 0.45 UI either side, the whole width that the DJ bound leaves,
+  read 77.8 % on the model at slow before the well diode, whose DJ was
+  0.016 UI, so the window leaves 0.1 UI for the edges. With 60 ps edges the
+  height falls below 80 % at about 0.19 UI of DJ (synthetic PRBS).
+
 Wake-up sequencer and flow
 --------------------------
 
@@ -434,3 +482,13 @@ Datasheet
 - The agreement writer folds the eye and sorts its points by position, so
   the rows of eye.csv are no longer in time order and a line plot zig-zags
   across the eye. The eye is drawn as points.
+
+Project commands
+----------------
+
+- ``make sim`` on a fresh clone finished in 8 seconds, measured nothing and
+  exited 0. Its benches need the drawn cells, but the targets depended on the
+  stimulus and the model only, and each failure was turned into a line of
+  text. The targets now draw the cells first, take the bench list from
+  ``signoff/sawrx.toml``, keep each bench's exit status, and fail once every
+  bench has been printed.

@@ -15,8 +15,9 @@ START = 5e-9
 EDGE = 100e-12
 SHORT_BITS = 127
 
-# The eye must hold its height over the middle 0.8 UI. That is the width the DJ bound (0.1 UI) leaves, less
-# 0.1 UI for OUT's own edges, so the height closes as DJ nears its bound, well before a bit is lost.
+# The eye must hold its height over the middle 0.8 UI, the 0.9 UI that the DJ bound leaves less 0.1 UI for
+# OUT's own edges. With 60 ps edges the height falls below 80 % at about 0.19 UI of DJ, long before a bit is
+# lost. A wider window failed the model's slower edges at slow with a DJ well inside its bound.
 WINDOW_UI = 0.4
 
 
