@@ -22,11 +22,12 @@ sim: $(TYPICAL)
 	if [ -n "$$failed" ]; then echo "FAILED at tt (a run failed or a row was missed):$$failed"; exit 1; fi; \
 	echo "Every bench ran at tt and met its rows: $(BENCHES)"
 
-# The flow bench takes NUM_CORES, so it is held to one core like the rest.
+# The flow bench runs its own make, which must not join this one's jobs: under make -j 2 the flow stopped
+# with no rule for its floorplan constraints. It takes NUM_CORES, so it is held to one core like the rest.
 $(TYPICAL): sim-%: stimulus layout model
 	@mkdir -p build/sim
 	@rm -f build/sim/$*.status
-	NUM_CORES=1 signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$* -j 1 > build/sim/$*.txt 2>&1; \
+	MAKEFLAGS= MAKELEVEL= NUM_CORES=1 signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$* -j 1 > build/sim/$*.txt 2>&1; \
 		echo $$? > build/sim/$*.status
 
 # GENERATED STIMULUS

@@ -492,3 +492,9 @@ Project commands
   text. The targets now draw the cells first, take the bench list from
   ``signoff/sawrx.toml``, keep each bench's exit status, and fail once every
   bench has been printed.
+- The first ``make -j 2 sim`` on a fresh clone with an empty HOME ran every
+  bench, and only the flow bench failed: the flow's own make joined the outer
+  make's jobs through MAKEFLAGS and stopped with no rule for its floorplan
+  constraints. The same bench passed under a plain ``make sim-flow``, and
+  failed again from a two-job make with nothing else changed. The sim
+  targets now clear MAKEFLAGS for signoff.

@@ -15,6 +15,7 @@ BENCHES = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "sawrx.t
 FAKE_SIGNOFF = """#!/bin/sh
 bench=$3
 echo "$bench tt: figure=1"
+echo "$bench makeflags=[$MAKEFLAGS]"
 if [ "$bench" = "$FAIL_BENCH" ]; then
     echo "row ${bench}_row, missed: 1 (at most 0) at tt"
     exit 1
@@ -108,6 +109,8 @@ def test_one_failing_bench_fails_sim_after_every_bench_ran(tmp_path, jobs, posit
     for bench in BENCHES:
         assert f"{bench} tt: figure=1" in result.stdout
     assert f"row {failing}_row, missed" in result.stdout
+    for bench in BENCHES:
+        assert f"{bench} makeflags=[]" in result.stdout, "the benches must not join this make's jobs"
     verdict = next(line for line in result.stdout.splitlines() if line.startswith("FAILED"))
     assert verdict.split(":")[-1].split() == [failing]
 
