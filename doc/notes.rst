@@ -359,6 +359,14 @@ Verilog-A model and its fit
   model_defaults (120 %, the offset moving from -0.5 to +0.1 mV)
   (runs fault_model_gm_supply, fault_model_offset_sign and fault_tt).
 
+- With the pair's well junction in the preamp, model_defaults missed at tt
+  (14.1 % against at most 2 %, model bench in ``make sim`` on a fresh clone),
+  because the tt fit moved. The fit now gives a rise capacitance of
+  94.25 fF (default 109.74 fF), a rise time constant of 2.738 ns (default
+  2.477 ns), a fall capacitance of 147.99 fF, a fall time constant of
+  2.321 ns and a wake time constant of 4.636 ns, with gm, its slope and the
+  offset unchanged. Not mended on this branch: the model's defaults must
+  take this fit. Every other model row held at tt, slow and fast.
 - The eye height was read at one phase, the eye's centre, of a rail-to-rail
   OUT, so it read 100 % even at 0.150 UI of DJ and could only fail once a bit
   was wrong. It is now the lowest one less the highest zero anywhere within
