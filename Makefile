@@ -94,7 +94,7 @@ logic:
 	signoff sim $(CONFIG) logic --out build/sim/logic -j 1
 
 flow:
-	signoff sim $(CONFIG) flow --out build/sim/flow -j 1
+	MAKEFLAGS= MAKELEVEL= signoff sim $(CONFIG) flow --out build/sim/flow -j 1
 
 # DATASHEET
 PLOT_PYTHON ?= python3
@@ -115,6 +115,6 @@ test:
 signoff: stimulus layout model
 	@echo "Open items (signoff/pending):"
 	@rows=$$(grep -v '^#' signoff/pending; test $$? -le 1) || exit 1; echo "$${rows:-none}"
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do MAKEFLAGS= MAKELEVEL= signoff run $$config || status=1; done; exit $$status
 
 check: test rules signoff
