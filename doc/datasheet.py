@@ -38,7 +38,7 @@ AGREEMENT = {
     "overdrive": ["corner", "overdrive_mv", "edge", "transistor_ns", "model_ns"],
     "gm": ["corner", "vddio_v", "transistor_us", "model_us"],
     "wake": ["corner", "time_ns", "pd_v", "transistor_out_v", "model_out_v"],
-    "eye": ["corner", "source", "time_ui", "out_v"],
+    "eye": ["corner", "source", "swing_mv", "trace", "time_ui", "out_v"],
 }
 WORDS = {"edge": ("rise", "fall"), "source": ("model", "transistor")}
 
@@ -427,8 +427,15 @@ def read_agreement(folder, corners):
         time = [row["time_ns"] for row in tables["wake"] if row["corner"] == corner]
         if any(later <= earlier for earlier, later in zip(time, time[1:])):
             raise MeasureError(f"{folder}/wake.csv: time does not increase at {corner}")
-    if not any(row["source"] == "model" for row in tables["eye"]):
-        raise MeasureError(f"{folder}/eye.csv: holds no model trace")
+    for source in WORDS["source"]:
+        if not any(row["source"] == source for row in tables["eye"]):
+            raise MeasureError(f"{folder}/eye.csv: holds no {source} trace")
+    for corner, source, swing, trace in {(row["corner"], row["source"], row["swing_mv"], row["trace"])
+                                         for row in tables["eye"]}:
+        time = [row["time_ui"] for row in tables["eye"] if (row["corner"], row["source"], row["swing_mv"], row["trace"])
+                == (corner, source, swing, trace)]
+        if any(later < earlier for earlier, later in zip(time, time[1:])):
+            raise MeasureError(f"{folder}/eye.csv: trace {trace:g} of {source} at {corner} runs back in time")
     return tables
 
 
@@ -441,13 +448,13 @@ def series(rows, key, x, y, **match):
     return {name: tuple(map(list, zip(*sorted(points)))) for name, points in found.items()}
 
 
-def eye_points(rows, corner, unit_intervals=2.0):
-    """(time folded into unit_intervals, volts) of the model rows of one corner.
-
-    The eye is drawn as points, because the agreement run may give its rows sorted by position rather than in time.
-    """
-    return [(row["time_ui"] % unit_intervals, row["out_v"]) for row in rows
-            if row["corner"] == corner and row["source"] == "model"]
+def eye_traces(rows, corner, source, swing):
+    """The traces of one eye, each a list of (time in UI, volts) in the order of the table."""
+    found = {}
+    for row in rows:
+        if row["corner"] == corner and row["source"] == source and row["swing_mv"] == swing:
+            found.setdefault(row["trace"], []).append((row["time_ui"], row["out_v"]))
+    return [found[trace] for trace in sorted(found)]
 
 
 # WRITING
@@ -555,7 +562,8 @@ def agreement_file(label):
         "gm": ("sawrx_gm.png", "Input-pair gm against VDDIO, transistors (solid) and model (dashed)"),
         "wake": ("sawrx_wake.png", "Wake-up from PD falling, OUT on transistors (solid) and on the model (dashed), "
                                    "with the sequencer's RDY (dotted)"),
-        "eye": ("sawrx_eye.png", "Eye of OUT at 400 Mb/s from the model"),
+        "eye": ("sawrx_eye.png", "Eye of OUT at 400 Mb/s, 200 and 500 mV about VREF, transistors and model, "
+                                 "traces folded from the waveforms"),
     }
     text = HEADER.format(run=label) if label else HEADER.replace(" from {run}", ", given no agreement run")
     for name, (image, caption) in captions.items():

@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
-from datasheet import eye_points, series  # noqa: E402
+from datasheet import eye_traces, series  # noqa: E402
 
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 DPI = 100
@@ -85,15 +85,23 @@ def wake(rows, corners, source, ready_ns):
 
 
 def eye(rows, corners, source):
-    shown = [corner for corner in corners if any(row["corner"] == corner and row["source"] == "model" for row in rows)]
-    figure, axes = plt.subplots(1, len(shown), figsize=(2.6 * len(shown) + 0.6, 2.8), sharey=True, squeeze=False)
-    for axis, corner in zip(axes[0], shown):
-        axis.scatter(*zip(*eye_points(rows, corner)), s=0.5, color=colour(corner), alpha=0.3, linewidths=0)
-        axis.set_title(corner)
+    swings = sorted({row["swing_mv"] for row in rows})
+    figure, axes = plt.subplots(len(swings), 2, figsize=(6.4, 2.2 * len(swings) + 0.4), sharex=True, sharey=True,
+                                squeeze=False)
+    for line, swing in zip(axes, swings):
+        for axis, kind in zip(line, ("transistor", "model")):
+            for corner in corners:
+                for trace in eye_traces(rows, corner, kind, swing):
+                    axis.plot(*zip(*trace), color=colour(corner), linewidth=0.4, alpha=0.25)
+            axis.set_title(f"{kind}s, {swing:g} mV" if kind == "transistor" else f"model, {swing:g} mV", fontsize=9)
+            axis.set_xlim(0, 2)
+            axis.grid(True, alpha=0.3)
+        line[0].set_ylabel("OUT (V)")
+    for axis in axes[-1]:
         axis.set_xlabel("time (UI)")
-        axis.set_xlim(0, 2)
-        axis.grid(True, alpha=0.3)
-    axes[0][0].set_ylabel("OUT (V)")
+    for corner in corners:
+        axes[0][1].plot([], [], color=colour(corner), label=corner)
+    axes[0][1].legend(fontsize=7, loc="center right")
     return finish(figure, source)
 
 

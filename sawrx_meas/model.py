@@ -28,6 +28,7 @@ MODEL_BITS = 1016
 EYE_SWING = 0.2
 LARGE_SWING = 0.5
 TAIL_STEP = 0.4
+EYE_TRACES = 60
 SETTLE = 20e-9
 
 # STARTING POINT OF THE FIT
@@ -351,10 +352,11 @@ def fit_model(corner):
 
 
 def large_swing_eyes(corner, parameters):
-    """Eyes of the transistors and the fitted model on the same short PRBS at LARGE_SWING about VREF."""
+    """Waves and eyes, ((waves, eye) of the transistors, (waves, eye) of the fitted model), on the same short
+    PRBS at LARGE_SWING about VREF."""
     bits = eye.prbs7(eye.SHORT_BITS)
-    return (prbs_run(corner, "transistor_prbs_large", bits, swing=LARGE_SWING)[1],
-            prbs_run(corner, "model_prbs_large", bits, parameters, swing=LARGE_SWING)[1])
+    return (prbs_run(corner, "transistor_prbs_large", bits, swing=LARGE_SWING),
+            prbs_run(corner, "model_prbs_large", bits, parameters, swing=LARGE_SWING))
 
 
 def delay_errors(transistor, model, overdrive):
@@ -453,14 +455,26 @@ def agreement(corner, transistor, parameters, model, prbs_waves, model_eye):
         moment += step
     write_table(corner.folder / "wake.csv", ["corner", "time_ns", "pd_v", "transistor_out_v", "model_out_v"], rows)
 
-    eye_rows = [[name, "model", f"{position:.4f}", f"{level:.5g}"] for position, level in
-                eye.fold(prbs_waves["time"], prbs_waves["v(out)"], eye.START, eye.INTERVAL, SETTLE, model_eye["phase_s"])]
-    if name == "tt":
-        bits = eye.prbs7(eye.SHORT_BITS)
-        waves, short_eye = prbs_run(corner, "transistor_prbs", bits)
-        eye_rows += [[name, "transistor", f"{position:.4f}", f"{level:.5g}"] for position, level in
-                     eye.fold(waves["time"], waves["v(out)"], eye.START, eye.INTERVAL, SETTLE, short_eye["phase_s"])]
-    write_table(corner.folder / "eye.csv", ["corner", "source", "time_ui", "out_v"], eye_rows)
+    waves, short_eye = prbs_run(corner, "transistor_prbs", eye.prbs7(eye.SHORT_BITS))
+    eyes = [("model", EYE_SWING, prbs_waves, model_eye), ("transistor", EYE_SWING, waves, short_eye),
+            ("model", LARGE_SWING, model["swing_waves"], model["swing_eye"]),
+            ("transistor", LARGE_SWING, transistor["swing_waves"], transistor["swing_eye"])]
+    eye_rows = []
+    for source, swing, record, measured in eyes:
+        folded = eye.traces(record["time"], record["v(out)"], eye.START, eye.INTERVAL, SETTLE, measured["phase_s"])
+        for number, trace in enumerate(folded[:EYE_TRACES]):
+            eye_rows += [[name, source, round(swing * 1e3), number, f"{position:.4f}", f"{level:.5g}"]
+                         for position, level in thinned(trace)]
+    write_table(corner.folder / "eye.csv", ["corner", "source", "swing_mv", "trace", "time_ui", "out_v"], eye_rows)
+
+
+def thinned(trace, step=0.01):
+    """The points of a trace at least step UI apart, with both ends kept."""
+    kept = [trace[0]]
+    for point in trace[1:-1]:
+        if point[0] - kept[-1][0] >= step:
+            kept.append(point)
+    return kept + [trace[-1]]
 
 
 def merge(runs, target):
@@ -493,7 +507,8 @@ def main(argv=None):
             return 0
         corner = Corner()
         transistor, parameters, model = fit_model(corner)
-        transistor["swing_eye"], model["swing_eye"] = large_swing_eyes(corner, parameters)
+        (transistor["swing_waves"], transistor["swing_eye"]), (model["swing_waves"], model["swing_eye"]) = \
+            large_swing_eyes(corner, parameters)
         prbs_waves, model_eye = prbs_run(corner, "model_prbs", eye.prbs7(MODEL_BITS), parameters)
         result = figures(corner, transistor, parameters, model, model_eye)
         if args.agreement:

@@ -103,10 +103,11 @@ def test_agreement_series_sorted_by_overdrive():
     assert datasheet.series(tables["gm"], "corner", "vddio_v", "model_us")["tt"] == ([3.0, 3.6], [890.0, 910.0])
 
 
-def test_eye_points_fold_the_model_rows_alone():
+def test_eye_traces_keep_each_trace_of_one_eye_apart():
     tables = datasheet.read_agreement(CASE / "agreement", ["tt", "slow"])
-    points = datasheet.eye_points(tables["eye"], "tt")
-    assert points == [(0.0, 0.0), (0.5, 0.6), (1.5, 1.2), (0.5, 0.6), (1.5, 0.0)]
+    traces = datasheet.eye_traces(tables["eye"], "tt", "model", 500)
+    assert traces == [[(0.0, 0.0), (0.5, 0.0), (1.5, 1.2), (2.0, 1.2)], [(0.0, 1.2), (0.5, 0.6), (1.5, 0.0), (2.0, 0.0)]]
+    assert datasheet.eye_traces(tables["eye"], "slow", "model", 500) == []
 
 
 def test_rows_file_substitutes_the_run():
@@ -188,6 +189,9 @@ def test_damaged_design_file_fails_and_writes_nothing(case, tmp_path, damage):
     ("gm.csv", "model_us", "model"),
     ("wake.csv", "tt,10,", "tt,-5,"),
     ("eye.csv", "tt,model,", "tt,transistor,"),
+    ("eye.csv", "tt,transistor,", "tt,model,"),
+    ("eye.csv", "tt,model,500,1,1.5,0.0", "tt,model,500,1,0.2,0.0"),
+    ("eye.csv", "swing_mv,trace", "swing,trace"),
 ])
 def test_garbled_agreement_fails(case, file, old, new):
     path = case / "agreement" / file

@@ -255,3 +255,8 @@ def test_large_swing_dj_difference_in_either_order(transistor_dj, model_dj):
     assert result["dj_500_difference_ui"] == pytest.approx(0.03)
     assert result["transistor_dj_500_ui"] == transistor_dj
     assert result["tail_current_ua"] == pytest.approx(160)
+
+
+def test_thinned_keeps_the_ends_and_drops_close_points():
+    trace = [(0.0, 0.0), (0.004, 0.1), (0.012, 0.2), (0.015, 0.3), (0.03, 0.4), (2.0, 1.2)]
+    assert model.thinned(trace) == [(0.0, 0.0), (0.012, 0.2), (0.03, 0.4), (2.0, 1.2)]
