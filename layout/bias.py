@@ -121,6 +121,7 @@ MIRROR_N = [
         mos("xsnm4", N, 1.0, 0.5, ["nmid4", "VSS"], "PDH"),
         mos("xsst2", N, 1.0, 0.5, ["VSS", "stk2"], "PDH"),
         mos("xskick", N, 2.0, 0.5, ["kick", "VSS"], "PDH"),
+        mos("xssense", N, 1.0, 0.5, ["VSS", "sense"], "PDH"),
         tap("VSS", 5.0),
         mos("xmlk3", N, 0.3, 10.0, ["leak2", "VSS"], "VDDIO"),
         tap("VSS", 5.0),

@@ -51,5 +51,6 @@ xsnm2 nmid2 PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ mid-node switch
 xsnm4 nmid4 PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ mid-node switch
 xsst2 stk2 PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ stack node switch
 xskick kick PDH VSS VSS sg13_hv_nmos w=2u l=0.5u $ kick node switch
+xssense sense PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ rearms the start-up however short the power-down
 
 .ends
