@@ -23,12 +23,19 @@ xclampon clamp_foot PDHB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ opens the stac
 
 * POWER-DOWN
 * The stack nodes go to VDDIO, so no clamp device has a voltage across it.
-xoff_cso CSO PDHB VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ holds CSO high against the shifter load
+xoff_cso CSO hold VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ holds CSO high against the shifter load
 xoff_load load_gate PDHB VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u $ holds an idle node
 xoff_limit limit PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ holds an idle node
 xoff_limgate limit_gate PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ holds an idle node
 xoff_mid clamp_mid PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
 xoff_foot clamp_foot PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
+
+* CSO HOLD
+* CSO stays held after PD falls, until the load leg carries current. Released
+* with no current flowing, it sagged through the clamp stack below the
+* shifter's trip and put a pulse on OUT.
+xhold_pd hold PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ sets the hold at every power-down
+xhold_run hold load_gate VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ half the load diode, releases the hold in about 2 ns
 
 * WIRING
 xc_limit limit VSS cparasitic c=3f
@@ -37,5 +44,6 @@ xc_load load_gate VSS cparasitic c=3f
 xc_cso CSO VSS cparasitic c=4f
 xc_mid clamp_mid VSS cparasitic c=2f
 xc_foot clamp_foot VSS cparasitic c=2f
+xc_hold hold VSS cparasitic c=1f
 
 .ends

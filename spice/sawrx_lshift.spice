@@ -24,4 +24,14 @@ xp1 LSO X VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the LSO route and the NOR
 xsvr VR PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ stops the reference and both mirrors
 xsg VDD PDH G VSS sg13_hv_nmos w=0.5u l=0.5u $ lifts G to VDD so the load is off
 xsx X PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ holds X low and LSO high, which mean OUT low
+
+* VDDIO ABSENT
+* Without VDDIO nothing else drives X or G, so X would float up and take OUT
+* high. An inverter of VDDIO on VDD flags the state. Its devices are hv because
+* their gates see VDDIO, and it draws no current with VDDIO either up or absent.
+xnoio_p noio VDDIO VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ on while VDDIO is below VDD
+xnoio_n noio VDDIO VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ holds the flag low with VDDIO up
+xsxio X noio VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ holds X low
+xsgio G VDDIO VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ lifts G to VDD so the load is off
+xc_noio noio VSS cparasitic c=1f
 .ends sawrx_lshift
