@@ -42,7 +42,7 @@ vclk clk_source 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 480n
+tran 50p 480n
 wrdata pdpulse.txt v(PD) v(ref_source) v(INPAD) v(OUT) v(QUIETPAD) v(OUTQUIET)
 .endc
 .end

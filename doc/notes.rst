@@ -182,6 +182,40 @@ Bias layout
   written as the same two strips gives 39.44 uA at tt, so the heads account
   for all of it.
 
+Short power-down and absent VDDIO
+---------------------------------
+
+- A PD pulse of 7 to 20 ns at fast, 105 C put a full pulse on OUT of the
+  receiver with IN low (102 % of VDD), and the receiver with IN high took up
+  to 29.5 ns to wake (pdpulse bench, extracted core, circuit before the
+  change). PDH stops the core at once, but the start-up's sense node was
+  discharged only by its 3.5 uA leak and was still high when PD fell. The
+  kick stayed disarmed until the leak brought sense down, and meanwhile CSO,
+  released with no current in the gain stage, sagged through the clamp stack
+  below the shifter's trip. Pulses of 2 and 4 ns were clean because the core
+  never stopped.
+- An hv NMOS on PDH now grounds sense in every power-down, so the start-up is
+  armed however short the pulse. It is drawn in the bias cell, which passes
+  DRC, LVS and its startup row (5195 um2). With this change alone the same
+  run gives 0.11 % of VDD and 5.52 ns.
+- The CSO power-down switch now takes its gate from a hold node instead of
+  PDHB. PDH sets the hold, and a copy of the gain stage's load diode releases
+  it once the load leg carries current, so CSO stays high after PD falls
+  until the bias runs. With the hold alone, on the old bias, the pulse falls
+  to 0.12 % of VDD and the wake-up stays at 29.5 ns, so each change covers
+  the fault on its own.
+- With VDD up and VDDIO at 0 nothing drove the shifter's node X. It floated
+  up and OUT sat at VDD (1.32 V at fast, 105 C and 1.2 V at tt, ioabsent
+  bench with the old shifter). An inverter of VDDIO on VDD now flags the
+  state and holds X low through an lv NMOS, and an hv PMOS gated by VDDIO
+  lifts G to VDD so the load is off. Both inverter devices are hv because
+  their gates see VDDIO. OUT now reads at most 0.011 mV and the VDD current
+  at most 0.058 uA, both at fast, 105 C.
+- The ioabsent bench did not reproduce the 15 to 21 uA of VDD current that
+  the review saw at tt. On the old shifter it read 0.001 uA at tt and
+  0.051 uA at fast, 105 C, because X floated all the way to VDD, where the
+  inverter behind it draws nothing. Its OUT figure catches the fault.
+
 Delay margin
 ------------
 

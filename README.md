@@ -37,11 +37,11 @@ VREF must be at its level before PD falls, because the wake bench holds it there
 | Block | File | Contents |
 |---|---|---|
 | sawrx_pdlvl | spice/sawrx_pdlvl.spice | lv inverter and hv cross-coupled level-up, PDH and PDHB from one latch node, power-down by default without VDD |
-| sawrx_bias | spice/sawrx_bias.spice, layout/bias.py | cascoded constant-gm core (K = 4, rppd R), cascode bias, start-up released by PMOS-side current, power-down switches |
+| sawrx_bias | spice/sawrx_bias.spice, layout/bias.py | cascoded constant-gm core (K = 4, rppd R), cascode bias, start-up released by PMOS-side current and rearmed in every power-down, power-down switches |
 | sawrx_pair | spice/sawrx_pair.spice, layout/pair.py | common-centroid hv PMOS input pair, 8 fingers of 10u/0.5u a side, end dummies, n-well on the common source |
 | sawrx_preamp | spice/sawrx_preamp.spice | cascoded 160 uA tail, the pair, hv NMOS mirror load, PRE window clamp on a quiet balance node |
-| sawrx_gain | spice/sawrx_gain.spice | hv NMOS common-source stage, current limit at about 3.5 times the load, local load bias, two-diode high clamp |
-| sawrx_lshift | spice/sawrx_lshift.spice | hv NMOS input on CSO with an lv current-source load, trip near one hv NMOS VGS, one lv inverter (LSO is the inverted data) |
+| sawrx_gain | spice/sawrx_gain.spice | hv NMOS common-source stage, current limit at about 3.5 times the load, local load bias, two-diode high clamp, CSO held high from power-down until the load current flows |
+| sawrx_lshift | spice/sawrx_lshift.spice | hv NMOS input on CSO with an lv current-source load, trip near one hv NMOS VGS, one lv inverter (LSO is the inverted data), X held low while VDDIO is absent |
 | sawrx_outbuf | spice/sawrx_outbuf.spice | NOR of PD and LSO |
 | sawrx | spice/sawrx.spice | top level: the VREF filter (0.5 kohm rppd, 9.6 pF cap_cmim) and the wiring |
 
