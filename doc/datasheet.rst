@@ -184,7 +184,7 @@ periods (|wake_time|) after PD falls.
 
 WAKE_CYCLES and CLOCK_PERIOD_PS (2500 by default) are parameters of the
 module. Elaboration stops with an error when their product lies outside
-25.4 to 100 ns, that is twice the worst wake-up on transistors (12.7 ns) at
+27.7 to 100 ns, that is twice the worst wake-up on transistors (13.84 ns) at
 the low end and the specification's wake-up time at the high end. A clock
 other than 400 MHz needs both set.
 

@@ -358,3 +358,121 @@ built, one fault of the plan came to light as well (P1).
      - At tt the model bench compares its fit with the defaults in
        model/sawrx.va, and a row holds the largest difference to 2 %.
      - row model_defaults (tt)
+
+Review of the finished receiver
+-------------------------------
+
+The signed-off receiver was driven as a user of a GTL or SSTL bus would drive
+it, with large swings, short power-down pulses and an I/O supply that is off,
+and its layout, model, logic and datasheet were read against the drawn cells.
+Every case below was shown by a run or a measurement on the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At slow, -40 C, VDDIO 3.0 V, a 1010 pattern at 400 Mb/s from 0.65 to
+       1.85 V about VREF 1.25 V gave 9.6 % UI of DCD (schematic core), and
+       PRBS-7 at ±500 mV gave 0.150 UI of DJ (extracted core). After a long
+       low the pair's common node must slew up on the tail current before
+       the VREF side conducts.
+     - high
+     - @G1_FIX@
+     - project rows swing_dcd, swing_tpd and swing_dj (benches swing and
+       eye500), ``make mismatch``
+   * - G2
+     - A PD pulse of 7 to 13 ns at fast, 105 C, with IN low, put a
+       full-swing pulse on OUT about 11 ns after PD fell. The start-up's
+       sense node was still high, so the kick stayed disarmed, and CSO,
+       released with no current flowing, sagged below the shifter's trip.
+     - high
+     - PDH grounds the sense node in every power-down, so the start-up is
+       armed however short the pulse. CSO is held high after PD falls until
+       the load leg carries current. The glitch at fast, 105 C fell from
+       102 % to 0.11 % of VDD, and the wake-up after a 7 ns pulse from 29.5
+       to 5.5 ns.
+     - project rows pulse_wake, pulse_first_edge and pulse_glitch (bench
+       pdpulse, 2 to 20 ns, IN low and high), at -40 and 105 C at every
+       corner
+   * - G3
+     - With VDD up and VDDIO at 0, nothing drove the shifter's node X, and
+       OUT sat at VDD (1.32 V at fast, 105 C).
+     - high
+     - An inverter of VDDIO on VDD, of hv devices because their gates see
+       VDDIO, holds X low and lifts the load gate to VDD while VDDIO is
+       absent. OUT reads 0.011 mV with VDDIO at 0. The VDD current of the
+       review (15 to 21 uA at tt) was not reproduced: the old circuit drew
+       at most 0.05 uA in the ioabsent bench, with X at VDD.
+     - project rows vddio_absent_out and vddio_absent_current (bench
+       ioabsent, VDDIO held at 0 and ramped up and down, PD and IN both ways)
+   * - G4
+     - The model was fitted at one temperature, VREF 1.0 V and the tt tail
+       current, and ran 19.3 % fast at ±600 mV and 0.13 UI short of the
+       transistors' DJ at ±500 mV.
+     - high
+     - The fit is made at VREF 0.8 V, where the tpd and dcd rows bind, with
+       each corner's own tail current. The model's pair is two square-law
+       devices on a common node with a fitted coupling from IN, which carries
+       the rising delay at large swings. The offset is read on a 2 uV grid.
+       The model rows run at -40 and 105 C at every corner.
+     - project rows model_tpd_600 and model_dj_500, and model_tpd_300,
+       model_offset and model_gm at -40 and 105 C (bench model)
+   * - G5
+     - wake, first_edge and wake_glitch never ran at slow and 105 C, where
+       the wake-up is 13.82 ns against the datasheet's 12.68 ns.
+     - medium
+     - The locked rows now run at -40 and 105 C at every corner. The
+       sequencer's lower bound is twice the new worst wake-up.
+     - locked rows, ``tests/test_logic.py``
+   * - G6
+     - The eye was a scatter of samples on a bit-locked grid, of the model
+       only, and its height read one phase of a rail-to-rail OUT, so it
+       passed at 0.150 UI of DJ.
+     - medium
+     - The height is the lowest one less the highest zero anywhere within
+       0.4 UI of the eye's centre. On a synthetic PRBS with 0.3 UI of DJ it
+       reads 0 with no wrong bit. The datasheet draws the eye as traces
+       folded from the waveforms, transistors beside the model, at 200 and
+       500 mV.
+     - rows eye_height and model_eye_height, ``tests/test_eye.py``
+   * - G7
+     - layout/rules.py passed a 0.5 um Metal2 line 0.22 um from a 0.2 um
+       neighbour over 1.8 um when the neighbour had a 5 nm jog, and took a
+       bare P+ island as a substrate tie.
+     - medium
+     - Each neighbour is judged as one shape through its jogs, and only P+
+       with a contact counts as a tie.
+     - known-answer tests in ``tests/test_rules.py``
+   * - G8
+     - The pair's substrate ring had no port, so signoff tied it to ground
+       through a resistor, and extraction left out the n-well junction
+       capacitance on the pair's common source.
+     - medium
+     - The pair has a port SUB on the ring's Metal1, tied to VSS in the
+       preamp. A kit ddnwpsub diode of the drawn well's area and perimeter
+       (463.4 um2, 88.4 um) sits on the common node in the preamp, so every
+       bench carries it. At slow, 105 C, VREF 0.8 V it moved tpd from 1.234
+       to 1.261 ns and the slow corner's worst DCD from 2.0 to 4.4 % UI,
+       before the large-swing change. MP2's source wells in the bias
+       (209 um2, 105 um) are not yet loaded.
+     - LVS of sawrx_pair, ``tests/test_pair_well.py``, rows tpd and dcd
+   * - G9
+     - The bias core's routes came from a small allocator, and MP1 and MP2
+       have different surroundings.
+     - medium
+     - Not mended. The bias core is redrawn with the whole macro.
+     - open item in ``signoff/pending``
+   * - G10
+     - The datasheet gave the flow rows the tt corner and no area for the
+       sequencer or the macro.
+     - low
+     - The flow rows name the slow and fast Liberty corners, the flow
+       prints the sequencer's cell and die area, and the undrawn blocks'
+       area is estimated from their schematics and labelled so.
+     - ``tests/test_datasheet.py``, ``tests/test_flow.py``

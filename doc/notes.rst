@@ -518,6 +518,12 @@ Wake-up sequencer and flow
   reset test gives reset_failures = 0 in 22 resets (run flow, routed
   netlist).
 
+- With the wake-up rows at -40 and 105 C, the worst wake-up is 13.84 ns at
+  slow, 105 C, VDDIO 3.0 V (pdpulse and wake benches, extracted core), above
+  the 12.7 ns from which the sequencer's lower bound of 25.4 ns was taken.
+  The bound is now 27.7 ns, so Icarus refuses 11 cycles at 2500 ps and
+  accepts 12.
+
 Datasheet
 ---------
 
