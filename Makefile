@@ -54,7 +54,7 @@ crossings: layout
 
 mismatch: layout
 	@mkdir -p $(SWEEP_OUT)
-	signoff sim sweeps/mismatch.toml tpd dcd --out $(SWEEP_OUT)/mismatch -j $(SWEEP_CORES) > $(SWEEP_OUT)/mismatch.txt; \
+	signoff sim sweeps/mismatch.toml tpd dcd swing --out $(SWEEP_OUT)/mismatch -j $(SWEEP_CORES) > $(SWEEP_OUT)/mismatch.txt; \
 		status=$$?; cat $(SWEEP_OUT)/mismatch.txt; exit $$status
 
 # MODEL

@@ -131,6 +131,88 @@ device list changed.
      - 6.93 % UI
      - 10 % UI
 
+With the swing compensation
+---------------------------
+
+``make mismatch`` now also runs the swing bench, a 1010 pattern at 400 Mb/s
+from VREF - 600 mV to VREF + 600 mV, at VREF 1.25 V, where its distortion
+is largest at the slow corner. It is held to the specification's DCD limit
+in the same two rows. The run of 2026-12-25 (two cores, about 20 minutes)
+used the preamplifier with the swing compensation and a 60 fF capacitor
+from the common node to VSS in place of the pair's n-well junction, which
+the extracted netlist leaves out. The committed netlist does not carry that
+capacitor, so a new ``make mismatch`` on this commit gives other figures.
+Every bench simulated the extracted sawrx_pair and sawrx_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Temperature
+     - Mean
+     - Sigma
+     - Worst sample
+     - Mean + 3 sigma
+     - Limit
+   * - tpd, worse edge
+     - -40 C
+     - 1.194 ns
+     - 47 ps
+     - 1.281 ns (sample 16)
+     - 1.335 ns
+     - 1.5 ns
+   * - tpd, worse edge
+     - 105 C
+     - 1.317 ns
+     - 49 ps
+     - 1.411 ns (sample 11)
+     - 1.464 ns
+     - 1.5 ns
+   * - DCD at 400 Mb/s, 200 mV
+     - -40 C
+     - 3.53 % UI
+     - 1.86 % UI
+     - 7.51 % UI (sample 9)
+     - 9.11 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 200 mV
+     - 105 C
+     - 2.44 % UI
+     - 1.47 % UI
+     - 5.66 % UI (sample 9)
+     - 6.86 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 600 mV
+     - -40 C
+     - 3.81 % UI
+     - 2.77 % UI
+     - 9.00 % UI (sample 20)
+     - 12.11 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 600 mV
+     - 105 C
+     - 3.06 % UI
+     - 1.95 % UI
+     - 7.18 % UI (sample 20)
+     - 8.92 % UI
+     - 10 % UI
+
+signoff prints the mean plus three sigma only at the worse temperature of
+each row, and the other figures were computed from the run's values.csv.
+Every sample meets the limit, but the mean plus three sigma of the 600 mV
+DCD at -40 C misses it (row swing_dcd_3sigma), so ``make mismatch`` ends
+with an error. It is a listed miss. The 200 mV DCD keeps 0.9 % UI to
+its limit and the delay 36 ps.
+
+The rising edge spreads most, with a sigma of 74 ps at 600 mV and -40 C
+against 29 ps for the falling edge, and 80 to 88 ps at 100 mV. For
+comparison we ran the previous preamplifier with the same 60 fF (20 samples,
+outside the project): its 600 mV DCD ran from 22.4 to 44.1 % UI with a
+rising-edge sigma of 150 ps at -40 C, and its delay reached 1.376 ns at
+105 C (mean plus three sigma 1.411 ns, rising-edge sigma 62 ps). The
+compensation halves the spread at 600 mV but widens it at 100 mV. Which
+devices set the spread of the rising edge at 600 mV was not examined.
+
 
 Where the spread comes from
 ---------------------------

@@ -248,6 +248,63 @@ already had the VREF filter, at 1.370 ns (base).
   not in the project, and the case is covered by the README's requirement
   that VREF is at its level before PD falls.
 
+Large input swings
+------------------
+
+The runs of this section used the extracted pair and bias, at the corner
+named, with a 60 fF capacitor on the common node standing in for the pair's
+n-well junction, which the kit's extraction leaves out (swing bench, 1010
+pattern at 400 Mb/s, unless another bench is named).
+
+- The first swing deck printed its delays with ``.meas ... param`` lines and
+  also wrote the waveform from a control block. ngspice ran the transient
+  twice, once for the netlist and once for the block's ``run``, and the
+  param lines failed on the second pass ('insertnumber fails'). The deck now
+  runs the transient once from the control block and measures there.
+- At +/-600 mV the DCD reached 18.6 % UI at slow, -40 C, VREF 1.25 V without
+  the well capacitor (rise 1.268 ns, fall 0.803 ns) and 32.7 % UI with it
+  (rise 1.600 ns, fall 0.783 ns). The common node follows IN down to about
+  1.58 V, and on a rising edge it waits for the tail current to lift it by
+  about 0.45 V before the VREF side conducts, while the falling edge gets
+  faster with the larger overdrive.
+- A capacitor from IN to the common node fixed the cold case but not the hot
+  one. At 105 fF the DCD at +/-600 mV ranged from 0.2 to 6.4 % UI over the
+  twelve corners and conditions, the worst at fast, 105 C, VREF 0.8 V
+  (rise 0.599 ns, fall 0.760 ns). At 80 fF slow, -40 C, VREF 1.25 V read
+  10.8 % UI, and at 125 fF fast, 105 C, VREF 0.8 V read 7.4 % UI (80 and
+  125 fF as cparasitic stand-ins, 105 fF as cap_cmim). The hot
+  corners carry more tail current, and at VREF 0.8 V the input device sits
+  in triode with IN at 0.2 V, so the common node falls less there and the
+  same kick overshoots. It was replaced.
+- A 3 kohm resistor in series with a 110 fF kick brought fast, 105 C, VREF
+  0.8 V to 3.5 % UI but slow, -40 C, VREF 1.25 V to 10.4 % UI, where the
+  rising edge lost 80 ps. It was dropped.
+- The kick now goes into the tail node, and the cascodes pass it to the
+  common node. At 105 fF this gave 2.0 % UI at slow, -40 C, VREF 1.25 V
+  against 5.0 % UI for the same kick on the common node, and after a
+  falling edge the tail current is held back only until
+  the tail node recovers (about 1 ns at slow, -40 C). At 80 fF the worst
+  cases were 5.5 % UI at slow, -40 C, VREF 1.25 V and 5.5 % UI at fast,
+  105 C, VREF 0.8 V. About 40 ps of the hot case came from the gain stage
+  and the shifter, which favour the rising edge at fast, 105 C (stage
+  probes, CSO to X).
+- The high PRE clamp and its replica at 32 and 160 um instead of 12 and
+  60 um, with a 100 fF kick, gave at most 4.96 % UI at +/-600 mV (fast,
+  105 C, VREF 0.8 V) and 3.8 % UI at +/-200 mV over the twelve corners and
+  conditions. At 24 and 120 um the hot case read 5.35 % UI. The margin at
+  fast, 105 C, VREF 0.8 V is small, and that case moves with the well's
+  real capacitance. Without the 60 fF the same circuit misses swing_dcd at
+  VREF 0.8 V, 105 C (6.30, 7.38 and 7.50 % UI at slow, typical and fast),
+  so the rows must be judged again once the well junction is in the
+  netlist.
+- With 20 mismatch samples at slow, VREF 1.25 V (make mismatch, with the
+  60 fF), every sample of the 600 mV DCD stays within 10 % UI, the worst
+  9.00 % UI at -40 C, but the mean plus three sigma reaches 12.11 % UI and
+  misses the row swing_dcd_3sigma. The rising edge spreads with a sigma of
+  74 ps against 29 ps for the falling one. The previous preamplifier gave
+  22.4 to 44.1 % UI in the same run. The devices behind the spread were
+  not examined, and the row stays as a listed miss.
+
 Mismatch
 --------
 

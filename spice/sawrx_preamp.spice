@@ -13,6 +13,14 @@ xcas4 common BPC tail VDDIO sg13_hv_pmos w=20u l=0.5u ng=2 $ cascode of the bias
 * INPUT PAIR
 xpair IN VREF mirror PRE common sawrx_pair
 
+* SWING COMPENSATION
+* A large swing leaves the common node far below its balanced level, and on a
+* rising edge the tail current alone lifts it too slowly. The input edge kicks
+* the tail node through this capacitor, and the cascodes pass the charge on to
+* the common node. On a falling edge the kick only holds back the tail current
+* for under a nanosecond. The size balances the two edges at +/-600 mV.
+xkick IN tail cap_cmim w=8.1u l=8.1u $ about 100 fF
+
 * MIRROR LOAD
 xload1 mirror mirror VSS VSS sg13_hv_nmos w=10u l=1.2u ng=2 $ 12 um2 and gm half the pair's, 1.4 mV offset sigma
 xload2 PRE mirror VSS VSS sg13_hv_nmos w=10u l=1.2u ng=2 $ 12 um2 and gm half the pair's, 1.4 mV offset sigma
@@ -33,9 +41,9 @@ xbalcap balance VSS cap_cmim w=8u l=8u $ holds the window while the clamps condu
 xlowsrc low_gate BP VDDIO VDDIO sg13_hv_pmos w=2.5u l=1u $ 2.5 uA
 xlowdio low_gate low_gate balance VSS sg13_hv_nmos w=30u l=0.5u ng=6 $ replica, five clamp devices
 xlow mirror low_gate PRE VSS sg13_hv_nmos w=6u l=0.5u ng=2 $ sources up to half the tail current
-xhighdio high_gate high_gate balance balance sg13_hv_pmos w=60u l=0.5u ng=12 $ replica, five clamp devices
+xhighdio high_gate high_gate balance balance sg13_hv_pmos w=160u l=0.5u ng=32 $ replica, five clamp devices
 xhighsink high_gate balance VSS VSS sg13_hv_nmos w=0.5u l=2u $ 2.5 uA from the balance diode
-xhigh mirror high_gate PRE balance sg13_hv_pmos w=12u l=0.5u ng=4 $ sinks up to half the tail current
+xhigh mirror high_gate PRE balance sg13_hv_pmos w=32u l=0.5u ng=8 $ sinks up to half the tail current, wide for the falling edge at large swings
 
 * POWER-DOWN
 xoff_tail tail PDHB VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u $ holds an idle node
