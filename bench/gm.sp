@@ -16,7 +16,8 @@ vpd PD 0 0
 
 * RECEIVER FRONT END
 xlevel PD PDH PDHB VDDIO_LEVEL VDD 0 sawrx_pdlvl
-xbias PDH PDHB BP BPC BN BNC VDDIO_BIAS VDDIO_BIAS 0 sawrx_bias
+xbias PDH PDHB BP BPC BN BNC VDDIO_BIAS BIAS_SRC2 VDDIO_BIAS 0 sawrx_bias
+xbias_well BIAS_SRC2 0 ddnwpsub w=4.36u l=47.96u
 xdut IN VREF PRE BP BPC PDH PDHB VDDIO_PREAMP 0 sawrx_preamp
 
 * INPUTS

@@ -9,7 +9,8 @@ vsu vsu vddio 0
 vpd pd 0 0
 
 xlevel pd pdh pdhb vddio vdd 0 sawrx_pdlvl
-xbias pdh pdhb bp bpc bn bnc vsu vddio 0 sawrx_bias
+xbias pdh pdhb bp bpc bn bnc vsu src2 vddio 0 sawrx_bias
+xbias_well src2 0 ddnwpsub w=4.36u l=47.96u
 
 * NMOS DIODE COPY
 * The copy repeats the diode with its cascode, and its drain follows BN,

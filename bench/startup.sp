@@ -10,7 +10,8 @@ vsu vsu vddio 0
 vpd pd 0 0
 
 xlevel pd pdh pdhb vddio vdd 0 sawrx_pdlvl
-xbias pdh pdhb bp bpc bn bnc vsu vddio 0 sawrx_bias
+xbias pdh pdhb bp bpc bn bnc vsu src2 vddio 0 sawrx_bias
+xbias_well src2 0 ddnwpsub w=4.36u l=47.96u
 
 * TAIL COPY
 xtail tailm bp vddio vddio sg13_hv_pmos w=20u l=0.5u ng=2

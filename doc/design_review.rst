@@ -459,9 +459,12 @@ Every case below was shown by a run or a measurement on the drawn cells.
        (463.4 um2, 88.4 um) sits on the common node in the preamp, so every
        bench carries it. At slow, 105 C, VREF 0.8 V it moved tpd from 1.234
        to 1.261 ns and the slow corner's worst DCD from 2.0 to 4.4 % UI,
-       before the large-swing change. MP2's source wells in the bias
-       (209 um2, 105 um) are not yet loaded.
-     - LVS of sawrx_pair, ``tests/test_pair_well.py``, rows tpd and dcd
+       before the large-swing change. The bias has a port src2 on MP2's
+       source, and a ddnwpsub of its three wells (209.1 um2, 104.6 um) sits
+       on it in the top netlist and the bias benches. The wake-up at slow,
+       105 C stayed at 13.83 ns.
+     - LVS of sawrx_pair and sawrx_bias, ``tests/test_wells.py``, rows tpd,
+       dcd, wake and startup
    * - G9
      - The bias core's routes came from a small allocator, and MP1 and MP2
        have different surroundings.

@@ -3,7 +3,7 @@ import klayout.db as db
 from common import LayoutError, label, layer, new_layout, pcell, rect, um
 
 GRID = 0.005
-PORTS = ["PDH", "PDHB", "BP", "BPC", "BN", "BNC", "VSU", "VDDIO", "VSS"]
+PORTS = ["PDH", "PDHB", "BP", "BPC", "BN", "BNC", "VSU", "src2", "VDDIO", "VSS"]
 
 LINE = 0.3  # width of every stub, track and spine
 TRACK_PITCH = 0.6
@@ -251,7 +251,8 @@ class Row:
                     x = self.add_mos(x, entry)
                     tops.append(entry[3])
             if well:
-                rect(self.cell, "NWell", start - WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, max(tops) + WELL_MARGIN)
+                box = rect(self.cell, "NWell", start - WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, max(tops) + WELL_MARGIN)
+                self.cell.shapes(layer(self.cell.layout(), "NWell.text")).insert(db.DText(well, box.center().x, box.center().y))
             rect(self.cell, "ThickGateOx", start - WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, max(tops) + WELL_MARGIN)
 
 

@@ -2,7 +2,8 @@
 
 * BIAS AND POWER-DOWN
 xlevel PD PDH PDHB VDDIO VDD VSS sawrx_pdlvl
-xbias PDH PDHB BP BPC BN BNC VDDIO VDDIO VSS sawrx_bias
+xbias PDH PDHB BP BPC BN BNC VDDIO BIAS_SRC2 VDDIO VSS sawrx_bias
+xbias_well BIAS_SRC2 VSS ddnwpsub w=4.36u l=47.96u $ MP2's three n-wells, 209.1 um2 and 104.6 um, which extraction leaves out
 
 * VREF FILTER
 * The pair's gate charge kicks VREF on every input edge. The capacitors hold

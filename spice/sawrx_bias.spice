@@ -1,4 +1,4 @@
-.subckt sawrx_bias PDH PDHB BP BPC BN BNC VSU VDDIO VSS
+.subckt sawrx_bias PDH PDHB BP BPC BN BNC VSU src2 VDDIO VSS
 
 * CONSTANT-GM CORE
 xmp1 pmid1 BP VDDIO VDDIO sg13_hv_pmos w=20u l=0.5u ng=2 $ MP1 diode, one PMOS mirror unit
