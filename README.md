@@ -39,11 +39,11 @@ VREF must be at its level before PD falls, because the wake bench holds it there
 | sawrx_pdlvl | spice/sawrx_pdlvl.spice | lv inverter and hv cross-coupled level-up, PDH and PDHB from one latch node, power-down by default without VDD |
 | sawrx_bias | spice/sawrx_bias.spice, layout/bias.py | cascoded constant-gm core (K = 4, rppd R), cascode bias, start-up released by PMOS-side current and rearmed in every power-down, power-down switches |
 | sawrx_pair | spice/sawrx_pair.spice, layout/pair.py | common-centroid hv PMOS input pair, 8 fingers of 10u/0.5u a side, end dummies, n-well on the common source, substrate ring on its own port SUB |
-| sawrx_preamp | spice/sawrx_preamp.spice | cascoded 160 uA tail, the pair, hv NMOS mirror load, PRE window clamp on a quiet balance node |
+| sawrx_preamp | spice/sawrx_preamp.spice | cascoded 160 uA tail, the pair and its n-well junction, a 100 fF kick from IN into the tail node for large swings, hv NMOS mirror load, PRE window clamp on a quiet balance node |
 | sawrx_gain | spice/sawrx_gain.spice | hv NMOS common-source stage, current limit at about 3.5 times the load, local load bias, two-diode high clamp, CSO held high from power-down until the load current flows |
 | sawrx_lshift | spice/sawrx_lshift.spice | hv NMOS input on CSO with an lv current-source load, trip near one hv NMOS VGS, one lv inverter (LSO is the inverted data), X held low while VDDIO is absent |
 | sawrx_outbuf | spice/sawrx_outbuf.spice | NOR of PD and LSO |
-| sawrx | spice/sawrx.spice | top level: the VREF filter (0.5 kohm rppd, 9.6 pF cap_cmim) and the wiring |
+| sawrx | spice/sawrx.spice | top level: the VREF filter (0.5 kohm rppd, 9.6 pF cap_cmim), the junction of the bias's MP2 wells and the wiring |
 
 ## Layout
 
@@ -56,7 +56,7 @@ VREF must be at its level before PD falls, because the wake bench holds it there
 
 Areas are signoff's bounding boxes and wiring is the extracted capacitance (`signoff run` of each cell's configuration, 2026-12-25). The extracted pair puts 23.2 fF on each drain and 51.0 fF on S, and the drains differ by less than 1 aF. The extracted bias puts 28 fF on BP, 16 fF on BPC, 17 fF on BN and 14 fF on BNC. The whole receiver's BP carries 255 fF and BN 176 fF at tt with the extracted bias and the other blocks as schematics (read from an AC source forced on each line at its operating voltage), against a budget of 0.3 pF each.
 
-The kit's extraction leaves out n-well junctions, so the preamp adds the pair's well to its common node as the kit's n-well to substrate diode of the isolation box (`ddnwpsub`, 463.4 um2 and 88.4 um of perimeter), for lack of a plain n-well diode in the kit. It gives about 80 fF at 0 V and 46 to 49 fF over the common node's 1.7 to 2.2 V at tt, beside the 51 fF of wiring on S. The bias core's wells carry no such diode yet.
+The kit's extraction leaves out n-well junctions, so the preamp adds the pair's well to its common node as the kit's n-well to substrate diode of the isolation box (`ddnwpsub`, 463.4 um2 and 88.4 um of perimeter), for lack of a plain n-well diode in the kit. It gives about 80 fF at 0 V and 46 to 49 fF over the common node's 1.7 to 2.2 V at tt, beside the 51 fF of wiring on S. In the same way the top netlist loads MP2's source (the bias port src2) with the junction of MP2's three wells (209.1 um2, 104.6 um). Each n-well of the bias carries its net's name on NWell.text, and `tests/test_wells.py` checks both diodes against the drawn wells.
 
 The extracted bias runs 1.5 % below its schematic (39.4 against 40.0 uA at tt), because the two strips of R add two heads of about 17.5 ohm each. Each drawn cell has its own configuration of kind analog (`signoff/sawrx_pair.toml`, `signoff/sawrx_bias.toml`) with DRC, LVS, capacitance-only extraction and its locked row on that block alone. `layout/rules.py` measures LU.b and the wide-metal spacings of SG13G2 Layout Rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) on both cells, and `make check` runs it. Only P+ with a contact on it counts as a substrate tie, and a neighbour of a wide line is judged whole, so a jog in its edge does not split the parallel run. On this commit the worst N+ to substrate tie distance is 12.5 um (bias, at most 20 um).
 
@@ -68,9 +68,9 @@ The pictures are written by `make picture` (layout/picture.py).
 
 `model/sawrx.va` models the receiver in continuous time, with no events, and OpenVAF compiles it (`make model`, into `build/model/sawrx.osdi`). A tanh transconductor limited at the tail current charges PRE inside its clamp window, a second limited stage with its own pole follows, and an output stage drives OUT between VSS and VDD. The preamp's gm follows VDDIO by a fitted slope, an input offset moves the trip, and a bias state rises with a first-order time constant once PD falls. While PD is high the model holds OUT at VSS. `model/README.md` gives the equations and the parameters.
 
-The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 200 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100 mV, which is never fitted, and at 300 mV, outside the fitted span, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. Both read the eye height as the lowest one less the highest zero anywhere within 0.4 UI of the eye's centre, so an edge that wanders into the middle 0.8 UI closes the eye before a bit is wrong. The model holds from 50 to 300 mV of overdrive. At 500 mV the transistors' rising delay grows again, and the model is 15 to 20 % fast there at tt and slow (printed as `tpd_500_error_pct`, no row).
+The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 200 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100 mV, which is never fitted, and at 300 mV, outside the fitted span, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. Both read the eye height as the lowest one less the highest zero anywhere within 0.4 UI of the eye's centre, so an edge that wanders into the middle 0.8 UI closes the eye before a bit is wrong. The fit is made at VREF 0.8 V with each corner's own tail current, and the model's pair has a common node, so it carries the delay out to 600 mV of overdrive (row model_tpd_600) and the DJ of a PRBS at 500 mV about VREF (row model_dj_500).
 
-`rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between twice the worst wake-up on transistors (12.7 ns) and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
+`rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between twice the worst wake-up on transistors (2 x 13.84 ns, at slow, 105 C, also after short power-down pulses) and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
 
 ## Results
 
