@@ -23,7 +23,12 @@ Functions
 - PD high removes every current of the receiver, holds OUT low and leaves no
   node floating.
 - After PD falls, OUT is settled and correct within the wake-up time, and the
-  first data edge after it meets the delay limit.
+  first data edge after it meets the delay limit, however short the
+  power-down was.
+- Delay and duty cycle hold from 100 to 600 mV of swing about VREF, so GTL,
+  GTL+ and SSTL-2 levels are received alike.
+- With VDDIO off and VDD up, OUT is held low and the receiver draws almost no
+  VDD current.
 - The wake-up sequencer ``sawrx_wake`` drives PD from the core clock and
   raises RDY once OUT can be trusted.
 
@@ -132,6 +137,28 @@ The sequence is:
 With IN low, OUT rises to at most |wake_glitch_worst| of VDD during the
 wake-up (|wake_glitch_where|).
 
+A power-down pulse of any length is safe. Every power-down discharges the
+start-up's sense node and holds CSO high until the gain stage's load carries
+current, so the start-up is armed again however short the pulse. The pdpulse
+bench runs PD pulses of 2 to 20 ns with IN low and with IN high:
+
+- OUT is settled and correct at most |pulse_wake_worst| after PD falls
+  (|pulse_wake_where|).
+- The first input edge 40 ns after PD falls is delayed by at most
+  |pulse_first_edge_worst| (|pulse_first_edge_where|).
+- With IN low, OUT rises to at most |pulse_glitch_worst| of VDD
+  (|pulse_glitch_where|).
+
+I/O supply off
+~~~~~~~~~~~~~~
+
+An I/O bank may be powered off while the core runs. With VDDIO at 0 and VDD
+up, an inverter of VDDIO on the VDD side holds the level shifter's input low,
+so OUT stays low whatever PD and IN do. The ioabsent bench holds VDDIO at 0,
+ramps it up and down again and reads OUT and the VDD current at 0 V: OUT is at
+most |vddio_absent_out_worst| (|vddio_absent_out_where|) and the VDD current
+at most |vddio_absent_current_worst| (|vddio_absent_current_where|).
+
 .. include:: datasheet_agreement.rst
    :start-after: .. wake begins
    :end-before: .. wake ends
@@ -235,6 +262,17 @@ most |dcd_worst| (|dcd_where|) at 400 Mb/s and |dcd_800_worst| at 800 Mb/s
 .. include:: datasheet_rows.rst
    :start-after: .. dcd begins
    :end-before: .. dcd ends
+
+Real buses swing further than the specification's rows: GTL about 400 mV
+either side of VREF 0.8 V, GTL+ about 500 mV about 1.0 V and SSTL-2 600 mV and
+more about 1.25 V. After a long low the pair's common node sits far below its
+balanced level, and a 100 fF capacitor from IN into the tail node lifts it on
+the next rising edge, so the delay does not grow with the swing. At 600 mV
+either side of VREF the duty-cycle distortion of the 1010 pattern is at most
+|swing_dcd_worst| (|swing_dcd_where|) and the delay of either edge at most
+|swing_tpd_worst| (|swing_tpd_where|). On 127 bits of PRBS-7 at 500 mV either
+side of VREF the transistors' DJ is at most |swing_dj_worst|
+(|swing_dj_where|).
 
 .. include:: datasheet_agreement.rst
    :start-after: .. eye begins
