@@ -482,6 +482,11 @@ Verilog-A model and its fit
   read 77.8 % on the model at slow before the well diode, whose DJ was
   0.016 UI, so the window leaves 0.1 UI for the edges. With 60 ps edges the
   height falls below 80 % at about 0.19 UI of DJ (synthetic PRBS).
+- The model bench stopped at slow, 105 C with no figure, because the model's
+  gm deck swept a single point. Its two points were a step apart about the
+  trip, with both ends printed to six digits, and the printed span came out
+  just under one step. The sweep now ends half a step past its second
+  point, and a test checks that two points remain over a fine grid of trips.
 
 Wake-up sequencer and flow
 --------------------------

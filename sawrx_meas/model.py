@@ -260,15 +260,24 @@ def transistor_gm(corner):
     return {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, gm_names)}, sum(tails) / len(tails)
 
 
+def gm_sweep_fields(trip, resistance):
+    """The model gm deck's two-point sweep, one step wide and centred on trip.
+
+    The sweep ends half a step past its second point. Ending exactly on it, the printed ends could round to a span
+    just under one step, and ngspice then swept a single point (slow, 105 C).
+    """
+    return {"LOW": f"{trip - GM_STEP / 2:.6g}", "HIGH": f"{trip + GM_STEP:.6g}", "STEP": f"{GM_STEP:.6g}",
+            "RESISTANCE": f"{resistance:.6g}"}
+
+
 def measured_model_gm(corner, parameters, trip):
     """The model's gm at each VDDIO from PRE across the preamp resistance for a DC step of IN about trip."""
     resistance = parameters.get("preamp_resistance") or defaults().get("preamp_resistance")
     if not resistance or resistance <= 0:
         raise MeasureError("the model has no positive default for preamp_resistance")
-    fields = {"LOW": f"{trip - GM_STEP / 2:.6g}", "HIGH": f"{trip + GM_STEP / 2:.6g}", "STEP": f"{GM_STEP:.6g}",
-              "RESISTANCE": f"{resistance:.6g}"}
     names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
-    values = printed(simulate(corner, "model_gm.sp", "model_gm", parameters, fields), names, "model_gm")
+    values = printed(simulate(corner, "model_gm.sp", "model_gm", parameters, gm_sweep_fields(trip, resistance)),
+                     names, "model_gm")
     gm = {supply: values[name] * 1e-6 for supply, name in zip(SUPPLIES, names)}
     if min(gm.values()) <= 0:
         raise MeasureError("model_gm: a gm reading is not positive")

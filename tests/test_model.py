@@ -260,3 +260,12 @@ def test_large_swing_dj_difference_in_either_order(transistor_dj, model_dj):
 def test_thinned_keeps_the_ends_and_drops_close_points():
     trace = [(0.0, 0.0), (0.004, 0.1), (0.012, 0.2), (0.015, 0.3), (0.03, 0.4), (2.0, 1.2)]
     assert model.thinned(trace) == [(0.0, 0.0), (0.012, 0.2), (0.03, 0.4), (2.0, 1.2)]
+
+
+def test_gm_sweep_keeps_two_points_whatever_the_rounding():
+    for trip in [0.79 + index * 1.37e-7 for index in range(150000)] + [0.8, 1.25 - 3.3e-4]:
+        fields = model.gm_sweep_fields(trip, 100e3)
+        low, high, step = (float(fields[name]) for name in ("LOW", "HIGH", "STEP"))
+        points = [low + index * step for index in range(4) if low + index * step <= high]
+        assert len(points) == 2, trip
+        assert (points[0] + points[1]) / 2 == pytest.approx(trip, abs=1e-6)
