@@ -583,8 +583,22 @@ Wake-up sequencer and flow
 - With the wake-up rows at -40 and 105 C, the worst wake-up is 13.84 ns at
   slow, 105 C, VDDIO 3.0 V (pdpulse and wake benches, extracted core), above
   the 12.7 ns from which the sequencer's lower bound of 25.4 ns was taken.
-  The bound is now 27.7 ns, so Icarus refuses 11 cycles at 2500 ps and
-  accepts 12.
+  The bound became 27.7 ns.
+- An input edge 27.7 ns after PD fell, at that bound, was delayed by
+  1.550 ns at slow, -40 C, VREF 1.0 V after a long power-down (scratch
+  deck, extracted core, before the gain stage's mismatch change), and by
+  1.438 ns at 35 ns. At wake-up the balance node lifts high_gate through the
+  gate of the 160 um clamp replica to about 1.09 V, and the 2.5 uA sink
+  needs some 70 ns to bring it back to 0.37 V, so the high clamp holds PRE
+  high and the falling edge is late. A 300 fF cap_cmim from high_gate to VSS
+  kept the lift below the settled level and gave 1.13 ns at 27.7 ns, but
+  the replica then charged it from the balance node, which lagged, and with
+  the balance source doubled to 20 uA the receiver with IN low put a full
+  pulse on OUT at wake-up at slow, 105 C (pdpulse with the edges at 27.7 ns,
+  104 % of VDD), while -40 C was clean. The circuit was left as it was, and
+  the sequencer's lower bound is 40 ns, where the pdpulse bench times the
+  first edge (1.37 ns at slow, -40 C). Icarus refuses 15 cycles at 2500 ps
+  and accepts 16.
 
 Datasheet
 ---------
