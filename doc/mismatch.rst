@@ -210,8 +210,8 @@ comparison we ran the previous preamplifier with the same 60 fF (20 samples,
 outside the project): its 600 mV DCD ran from 22.4 to 44.1 % UI with a
 rising-edge sigma of 150 ps at -40 C, and its delay reached 1.376 ns at
 105 C (mean plus three sigma 1.411 ns, rising-edge sigma 62 ps). The
-compensation halves the spread at 600 mV but widens it at 100 mV. Which
-devices set the spread of the rising edge at 600 mV was not examined.
+compensation halves the spread at 600 mV but widens it at 100 mV. The
+devices behind the spread at 600 mV are named below (With the well junction).
 
 
 Where the spread comes from
@@ -253,3 +253,174 @@ clamps each move the rising edge by 30 to 60 ps. The smallest devices on the
 path are the candidates for the next step: the shifter's load diode
 (0.3/0.13 um), the clamp sink (0.5/2 um) and the gain stage's load diode and
 leg (4/0.5 and 5/0.5 um).
+
+With the well junction
+----------------------
+
+The preamplifier now carries the pair's n-well junction (a ddnwpsub diode of
+the well's area and perimeter) in place of the 60 fF. With it, the 600 mV
+DCD at -40 C reached 8.89 % UI in its worst sample and 11.39 % UI at the
+mean plus three sigma, so swing_dcd_3sigma missed (mismatch sweep of the
+swing bench, two temperatures, 20 samples, extracted pair and bias).
+
+To find the devices behind the spread we shifted the threshold of one
+device at a time by plus and minus two sigma of the kit's mismatch model,
+through a source in series with its gate, in copies of the swing deck at
+slow, -40 C, VREF 1.25 V. The 117 devices are every device of the signal
+path and of the bias, each drawn half of a bias device on its own, less the
+power-down switches of the schematic blocks. The table gives the change
+of each delay for one sigma, for the devices with the largest effect on the
+difference of the two delays. Without mismatch the rising delay was
+0.882 ns and the falling one 0.838 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Threshold sigma
+     - Rising (ps)
+     - Falling (ps)
+     - Difference (ps)
+   * - gain stage's load leg xleg
+     - 5/0.5
+     - 4.4 mV
+     - -4.4
+     - 20.6
+     - -24.9
+   * - shifter's reference mirror xnmir
+     - 0.5/0.5
+     - 14 mV
+     - 19.0
+     - -4.6
+     - 23.6
+   * - shifter's reference diode xnref
+     - 0.5/0.5
+     - 14 mV
+     - -18.4
+     - 4.4
+     - -22.8
+   * - shifter's load diode xpdio (lv)
+     - 0.3/0.13
+     - 11 mV
+     - -17.9
+     - 4.1
+     - -22.0
+   * - bias core's xmn1, each of two halves
+     - 5/0.5
+     - 4.4 mV
+     - 25.6
+     - 5.5
+     - 20.1
+   * - bias core's xmn2, each of two halves
+     - 5/0.5
+     - 4.4 mV
+     - -26.4
+     - -16.5
+     - -9.9
+   * - gain stage's load diode xloaddio
+     - 4/0.5
+     - 3.2 mV
+     - 1.4
+     - -6.7
+     - 8.2
+   * - shifter's load xpload (lv)
+     - 3/0.13
+     - 3.5 mV
+     - 6.2
+     - -1.4
+     - 7.6
+   * - gain stage's driver xdriver
+     - 9.5/0.5
+     - 3.2 mV
+     - 2.7
+     - -4.1
+     - 6.7
+   * - bias core's MP1, each of two halves
+     - 10/0.5
+     - 2.0 mV
+     - -8.1
+     - -1.8
+     - -6.4
+
+Summed as independent draws, the shifter gives 40 ps of sigma in the
+difference, the bias core 33 ps, the gain stage 28 ps, the preamplifier
+7 ps and the input pair 1.4 ps, 60 ps in all. The pair hardly matters at
+600 mV. The shifter's and the gain stage's shares come from the small
+devices that set their currents. The bias core's mismatch moves every
+current of the receiver. The PRE window then moves against the CS trip, and
+at slow, -40 C the rising edge trips the CS stage only once PRE is within
+40 mV of its clamped high level, so the rising delay follows any such move
+steeply. Two sigma on one half of xmn1 moved the balance node down by 23 mV
+and the rising delay up by 55 ps.
+
+The shifter's reference diode is now 2/2 um (3.5 mV), its mirror eight such
+fingers (1.2 mV) and its load diode four of the load's 0.6 um fingers
+(3.9 mV), so that by width the load still carries ten times the reference
+current. The
+gain stage's leg is one whole bias unit (3.1 mV) and its load diode twice as
+wide (2.2 mV), with the same ratio for I_L.
+The bias core is drawn and was left as it is. The run after the change
+(``signoff sim sweeps/mismatch.toml tpd dcd swing`` on 2026-12-26, five
+cores, extracted pair and bias, the other blocks schematics) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Temperature
+     - Mean
+     - Sigma
+     - Worst sample
+     - Mean + 3 sigma
+     - Limit
+   * - tpd, worse edge
+     - -40 C
+     - 1.184 ns
+     - 51 ps
+     - 1.309 ns (sample 18)
+     - 1.335 ns
+     - 1.5 ns
+   * - tpd, worse edge
+     - 105 C
+     - 1.312 ns
+     - 50 ps
+     - 1.418 ns (sample 18)
+     - 1.461 ns
+     - 1.5 ns
+   * - DCD at 400 Mb/s, 200 mV
+     - -40 C
+     - 2.44 % UI
+     - 1.37 % UI
+     - 4.36 % UI (sample 9)
+     - 6.54 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 200 mV
+     - 105 C
+     - 1.27 % UI
+     - 0.99 % UI
+     - 3.60 % UI (sample 7)
+     - 4.24 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 600 mV
+     - -40 C
+     - 2.92 % UI
+     - 2.02 % UI
+     - 7.10 % UI (sample 6)
+     - 8.98 % UI
+     - 10 % UI
+   * - DCD at 400 Mb/s, 600 mV
+     - 105 C
+     - 2.78 % UI
+     - 1.16 % UI
+     - 4.99 % UI (sample 7)
+     - 6.25 % UI
+     - 10 % UI
+
+Every row holds. The 600 mV rising edge still spreads most, with a sigma of
+65 ps at -40 C against 31 ps for the falling edge, and its mean lies 27 ps
+above the 0.887 ns without mismatch. The bias core's share of the spread is
+what is left, and a larger core would need the drawn bias redrawn. The same
+sample 18 is the slowest on the rising edge in the tpd and swing benches. The 200 mV
+rows and the delay keep their margins: the delay's mean plus three sigma
+was 1.464 ns in the run with the 60 fF and is 1.461 ns here.

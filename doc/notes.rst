@@ -372,6 +372,107 @@ pattern at 400 Mb/s, unless another bench is named).
   22.4 to 44.1 % UI in the same run. The devices behind the spread were
   not examined, and the row stays as a listed miss.
 
+The items below carry the pair's n-well junction itself (ddnwpsub,
+463 um2) in place of the 60 fF. Their runs are in the swing bench's run
+folders and in working copies of their decks with stage probes, on the
+extracted pair and bias.
+
+- With the well junction and the 100 fF kick, swing_dcd missed at fast,
+  105 C, VREF 0.8 V (5.20 % UI, rise 0.602 ns, fall 0.732 ns), and the
+  same case was the worst at slow (3.07 % UI) and typical (4.61 % UI).
+  The falling edge is the slow one. At VREF 0.8 V, IN falls to 0.2 V and
+  the input device goes into triode with its drain on the mirror diode, so
+  the common node stops at about 1.10 V, only 50 to 90 mV above the mirror,
+  some 300 ps after the input crossing. From then on the common node no
+  longer discharges into the mirror diode, the mirror peaks at 1.08 V
+  against 1.18 V at VREF 1.25 V, PRE falls through its balance level at
+  1.2 V/ns against 1.5 V/ns, and the CS stage needs PRE about 0.19 V below
+  balance before CSO reaches the shifter's trip (stage probes: PRE 270 ps,
+  CSO 582 ps from the pad crossing at VREF 0.8 V, 252 and 522 ps at
+  1.25 V). Because of the same floor the common node needs only 0.46 V of
+  lift on a rising edge against 0.59 V at VREF 1.25 V, so the fixed kick
+  overshoots and the rise is 55 ps faster than at 1.25 V. Returning the
+  kick capacitor to VDDIO moved the falling edge there by only 8 ps (0.721
+  against 0.729 ns), so the kick's pause of the tail current is not the
+  cause. The case is still the worst one, at
+  4.92 % UI after the changes below.
+- With 20 mismatch samples at slow, VREF 1.25 V the worst 600 mV sample
+  reached 8.89 % UI and the mean plus three sigma 11.39 % UI, missing
+  swing_dcd_3sigma (mismatch sweep, swing bench, 100 fF kick). The rising
+  edge is the spread one (sigma 76 ps against 43 ps), and its mean is
+  52 ps later than without mismatch. To find the devices we shifted the
+  threshold of one device at a time by plus and minus two sigma of the
+  kit's mismatch model, through a source in series with its gate, in
+  copies of the deck at slow, -40 C, VREF 1.25 V (117 devices, every
+  device of the signal path and the bias except the power-down switches).
+  The shifter's reference (xnref and xnmir, 0.5/0.5 um, and the lv load
+  diode xpdio, 0.3/0.13 um) gave 40 ps of sigma in the difference of the
+  two delays, the bias core 33 ps (most of it the halves of its NMOS
+  mirror), the gain stage 28 ps (most of it the load leg xleg,
+  5/0.5 um), the preamplifier 7 ps and the pair 1.4 ps, 60 ps in all. The bias core acts through the
+  currents of every block. On the rising edge CSO reaches the shifter's
+  trip only once PRE is within 40 mV of its clamped high level (1.330
+  against 1.369 V), so the rise grows steeply when the PRE window moves
+  down against the CS trip. Two sigma on one half of the bias core's
+  NMOS mirror moved the balance node down by 23 mV and the rise up by
+  55 ps, with the fall within 10 ps.
+- The shifter's reference diode is now 2/2 um, its mirror eight such
+  fingers and its load diode four of the load's own 0.6 um fingers, so
+  the load still carries ten times the reference current by width, for
+  40 uA more from VDD. The gain stage's leg is one whole bias unit (60 uA)
+  and its load diode twice as wide, so I_L stays six times the old leg's
+  current by width. The worst 600 mV sample fell to 7.10 % UI and the
+  mean plus three sigma to 8.98 % UI (same sweep), and the nominal worst
+  case to 4.92, 3.99 and 2.39 % UI at fast, typical and slow. The bias
+  core's share is left, because the core is drawn.
+- That reference put 36 um2 of gate on VR, which the 5.7 uA of xpref
+  charges at wake-up, and the wake row rose from 13.81 to 23.23 ns at
+  slow, 105 C, VDDIO 3.0 V (pulse_wake 23.24 ns), past the 13.84 ns whose
+  double sets the sequencer's lowest wake count. With a 1/1 um diode and
+  eight such fingers (9 um2 on VR) the same case read 12.41 ns, but the
+  600 mV mean plus three sigma rose to 9.99 % UI (worst sample 7.26 % UI)
+  and tpd_3sigma read 1.479 ns (mismatch sweep). With four times the
+  reference current (xpref 2/8 um), a 2/2 um diode and a mirror of two
+  such fingers (12 um2 on VR) the wake deck read 11.04 ns at slow, 105 C
+  and 11.30 ns at slow, -40 C, VDDIO 3.0 V, but swing_dcd_3sigma missed
+  at 10.46 % UI (worst sample 8.63 % UI) and tpd_3sigma read 1.496 ns.
+  Why the larger reference current spreads the delay more was not
+  examined. The 2/2 um reference with eight fingers is kept, and the
+  longer wake-up stays open. The wake rows hold (100 ns), and twice
+  23.23 ns is 46.5 ns, which the default wake count of 80 ns covers, but
+  the sequencer's check of 27.7 ns no longer matches twice the worst
+  wake-up.
+- A 90 fF kick (7.6 by 7.6 um) with the bias changes gave 4.57 % UI at
+  fast and 3.55 % UI at typical, but the 600 mV mean plus three sigma rose
+  to 11.24 % UI (worst sample 8.94 % UI) and missed swing_dcd_3sigma. The
+  kick stays at 100 fF.
+- A 10 fF cap_cmim from IN to PRE brought fast, 105 C, VREF 0.8 V to
+  0.605 and 0.718 ns, but it sped the falling edge more than the rising
+  one at each of the three conditions run, and slow, -40 C, VREF 1.25 V went from 0.887 and 0.833
+  to 0.868 and 0.784 ns (3.4 % UI). Dropped.
+- The balance node ripples by 51 mV at slow, -40 C and 92 mV at fast,
+  105 C with the data. Holding it on a 100 pF stand-in moved no edge by
+  more than 7 ps, so it is not the cause and was left as it is.
+- The kick through a series hv PMOS held on (gate at VSS), meant to
+  weaken it where the mobility is low, gave 2.8 % UI at fast, 105 C, VREF
+  0.8 V with a 5/0.5 um device, but slow, -40 C, VREF 1.25 V went to
+  0.980 and 0.824 ns (6.2 % UI), and 10.2 % UI with 2/0.5 um. The cold
+  rising edge needs the kick within the input edge. Dropped.
+- The PRE window moves the balance of the two edges at every corner
+  alike. The high clamp's sink at 0.5/4 um (half the current, so a higher
+  clamp level) slowed the falling edge by 35 to 40 ps (fast, 105 C, VREF
+  0.8 V at 6.73 % UI). At twice the current (1/2 um) with a 110 fF kick the
+  600 mV rows came to at most 3.09, 1.96 and 3.56 % UI at fast, typical
+  and slow, and the 600 mV mismatch to 6.68 % UI worst and 8.36 % UI at
+  three sigma, but tpd at slow, 105 C, VREF 0.8 V rose from 1.276 to
+  1.341 ns on its rising edge, past the 1.30 ns that the delay margin
+  keeps. At 0.7/2 um with a 105 fF kick tpd read 1.302 ns and the hot
+  600 mV case 4.15 % UI. The sink stays at 0.5/2 um and the kick at
+  100 fF, so the hot case keeps 4.92 % UI. A low clamp source at 2.5/2 um
+  (a lower low clamp) gave 3.67 % UI in the hot case and 3.30 % UI at
+  slow, -40 C, VREF 1.25 V, with the rising edge the slower one there. It
+  was not carried further.
+
 Mismatch
 --------
 

@@ -9,13 +9,16 @@ level at -600 mV. On the next rising edge the VREF side conducts only once
 the tail current has lifted the common node back, so the rising delay grows
 with the swing, while the falling edge gets faster with the larger
 overdrive. The n-well of the pair sits on the common node and adds 40 to
-74 fF there on silicon, which the kit's extraction leaves out, and this makes
-the rising edge slower still.
+74 fF there, which the kit's extraction leaves out, so the preamplifier
+carries it as a ddnwpsub junction of the well's area and perimeter
+(xpair_well, 463 um2 and 88 um). It makes the rising edge slower still.
 
 The design
 ----------
 
-Two changes in sawrx_preamp make the delay flat with swing:
+Two changes in sawrx_preamp make the delay flat with swing, and two changes
+to the currents of the gain stage and the level shifter keep the duty cycle
+within its limit under mismatch:
 
 - A 100 fF cap_cmim (xkick) couples IN into the tail node. A rising input
   edge lifts the tail node, and the cascodes pass the charge on to the common
@@ -24,9 +27,20 @@ Two changes in sawrx_preamp make the delay flat with swing:
   it, in about 1 ns at slow, -40 C.
 - The high PRE clamp and its replica are 32 and 160 um wide instead of 12 and
   60 um. Their ratio stays 1 to 5, so the clamp's current at balance is
-  unchanged. With the kick in place, the worst DCD at 600 mV (fast, 105 C,
-  VREF 0.8 V) read 5.35 % UI at 24 and 120 um and 4.96 % UI at 32 and
-  160 um.
+  unchanged. With the kick in place and 60 fF standing in for the well,
+  the worst DCD at 600 mV (fast, 105 C, VREF 0.8 V) read 5.35 % UI at 24
+  and 120 um and 4.96 % UI at 32 and 160 um.
+- The level shifter's reference diode is 2/2 um and its mirror eight such
+  fingers, and the shifter's lv load diode is four of the load's own
+  0.6 um fingers. By width the load still carries ten times the reference
+  current, and the reference takes 40 uA more from VDD.
+- The gain stage's load leg is one whole bias unit (60 uA) and its load
+  diode twice as wide, so I_L stays at six times the old leg current.
+
+The last two changes matter only under mismatch. At 600 mV the spread of
+the duty cycle came mostly from the small devices that set the shifter's
+and the gain stage's currents, and from the bias core, whose mismatch moves
+every current of the receiver (Mismatch, below).
 
 The same capacitor on the common node itself corrects the cold corners as
 well, but overshoots at 105 C, where the tail current is larger, and at VREF
@@ -45,20 +59,21 @@ mirror diode and drives PRE below its window.
 Delay by stage
 --------------
 
-Times in ps from the pad crossing VREF, at slow, -40 C, VDDIO 3.0 V, on a
-400 Mb/s 1010 pattern after settling. PRE is timed at its balance level, CSO
-at 0.98 V, and X, LSO and OUT at VDD/2. The runs were copies of the swing
-deck with stage probes, on the extracted pair and bias, outside the
-project. "Before" is the preamplifier of the previous commit, "after" the
-one of this commit, and "+ well" adds 60 fF from the common node to VSS in
-place of the n-well junction.
+Times in ps from the pad crossing VREF at 600 mV either side of VREF, on a
+400 Mb/s 1010 pattern after settling, with the well junction in the
+netlist. PRE is timed at the balance node's level, CSO at 0.98 V, and X,
+LSO and OUT at VDD/2. The runs were copies of the swing bench's decks with
+stage probes, on the extracted pair and bias. "Before" is the receiver of
+the previous commit, "after" the one of this commit, and "no kick" is the
+circuit of this commit with the kick capacitor returned to VDDIO, so that
+the tail node carries the same load.
 
 .. list-table::
    :header-rows: 1
 
    * - Circuit
+     - Corner
      - VREF
-     - Swing
      - Edge
      - PRE
      - CSO
@@ -66,229 +81,169 @@ place of the n-well junction.
      - LSO
      - OUT
    * - before
+     - slow, -40 C
      - 1.25 V
-     - +/-200 mV
      - rising
-     - 397
-     - 735
-     - 832
-     - 940
-     - 1000
+     - 362
+     - 615
+     - 716
+     - 822
+     - 882
    * - before
+     - slow, -40 C
      - 1.25 V
-     - +/-200 mV
      - falling
-     - 397
-     - 725
-     - 797
-     - 897
-     - 963
-   * - before
+     - 253
+     - 602
+     - 673
+     - 772
+     - 838
+   * - after
+     - slow, -40 C
      - 1.25 V
-     - +/-600 mV
      - rising
-     - 661
-     - 1002
-     - 1100
-     - 1208
-     - 1268
-   * - before
+     - 362
+     - 615
+     - 721
+     - 828
+     - 887
+   * - after
+     - slow, -40 C
      - 1.25 V
-     - +/-600 mV
+     - falling
+     - 253
+     - 600
+     - 670
+     - 768
+     - 833
+   * - before
+     - fast, 105 C
+     - 0.8 V
+     - rising
+     - 269
+     - 429
+     - 530
+     - 575
+     - 602
+   * - before
+     - fast, 105 C
+     - 0.8 V
      - falling
      - 270
-     - 570
-     - 640
-     - 738
-     - 803
-   * - before
-     - 0.8 V
-     - +/-200 mV
-     - rising
-     - 400
-     - 740
-     - 837
-     - 945
-     - 1005
-   * - before
-     - 0.8 V
-     - +/-200 mV
-     - falling
-     - 402
+     - 582
+     - 653
+     - 708
      - 732
-     - 804
-     - 904
-     - 969
-   * - before
-     - 0.8 V
-     - +/-600 mV
-     - rising
-     - 632
-     - 972
-     - 1071
-     - 1179
-     - 1239
-   * - before
-     - 0.8 V
-     - +/-600 mV
-     - falling
-     - 287
-     - 607
-     - 678
-     - 777
-     - 842
-   * - after + well
-     - 1.25 V
-     - +/-200 mV
-     - rising
-     - 379
-     - 701
-     - 799
-     - 906
-     - 966
-   * - after + well
-     - 1.25 V
-     - +/-200 mV
-     - falling
-     - 443
-     - 774
-     - 848
-     - 949
-     - 1015
-   * - after + well
-     - 1.25 V
-     - +/-600 mV
-     - rising
-     - 404
-     - 677
-     - 776
-     - 882
-     - 942
-   * - after + well
-     - 1.25 V
-     - +/-600 mV
-     - falling
-     - 303
-     - 600
-     - 671
-     - 769
-     - 835
-   * - after + well
-     - 0.8 V
-     - +/-200 mV
-     - rising
-     - 380
-     - 705
-     - 802
-     - 910
-     - 970
-   * - after + well
-     - 0.8 V
-     - +/-200 mV
-     - falling
-     - 448
-     - 779
-     - 853
-     - 955
-     - 1020
-   * - after + well
-     - 0.8 V
-     - +/-600 mV
-     - rising
-     - 389
-     - 658
-     - 757
-     - 863
-     - 922
-   * - after + well
-     - 0.8 V
-     - +/-600 mV
-     - falling
-     - 308
-     - 613
-     - 684
-     - 783
-     - 848
    * - after
-     - 1.25 V
-     - +/-200 mV
+     - fast, 105 C
+     - 0.8 V
      - rising
-     - 319
-     - 627
-     - 725
-     - 832
-     - 892
+     - 269
+     - 429
+     - 534
+     - 579
+     - 606
    * - after
-     - 1.25 V
-     - +/-200 mV
+     - fast, 105 C
+     - 0.8 V
      - falling
-     - 433
-     - 772
-     - 847
-     - 949
-     - 1015
-   * - after
-     - 1.25 V
-     - +/-600 mV
-     - rising
-     - 273
-     - 500
-     - 599
+     - 270
+     - 579
+     - 650
      - 704
-     - 763
-   * - after
-     - 1.25 V
-     - +/-600 mV
-     - falling
-     - 297
-     - 608
-     - 680
-     - 780
-     - 845
-   * - after
+     - 729
+   * - no kick
+     - fast, 105 C
      - 0.8 V
-     - +/-200 mV
      - rising
-     - 320
-     - 631
-     - 728
-     - 835
-     - 895
-   * - after
+     - 419
+     - 634
+     - 743
+     - 789
+     - 815
+   * - no kick
+     - fast, 105 C
      - 0.8 V
-     - +/-200 mV
      - falling
-     - 437
-     - 777
-     - 852
-     - 955
-     - 1021
-   * - after
-     - 0.8 V
-     - +/-600 mV
-     - rising
      - 266
-     - 491
-     - 590
-     - 694
-     - 754
-   * - after
-     - 0.8 V
-     - +/-600 mV
+     - 574
+     - 643
+     - 697
+     - 721
+   * - before
+     - fast, 105 C
+     - 1.25 V
+     - rising
+     - 317
+     - 484
+     - 586
+     - 631
+     - 657
+   * - before
+     - fast, 105 C
+     - 1.25 V
      - falling
-     - 299
-     - 617
-     - 690
-     - 790
-     - 855
+     - 252
+     - 522
+     - 590
+     - 643
+     - 667
+   * - after
+     - fast, 105 C
+     - 1.25 V
+     - rising
+     - 317
+     - 484
+     - 588
+     - 634
+     - 660
+   * - after
+     - fast, 105 C
+     - 1.25 V
+     - falling
+     - 252
+     - 521
+     - 588
+     - 641
+     - 665
+   * - no kick
+     - fast, 105 C
+     - 1.25 V
+     - rising
+     - 552
+     - 771
+     - 880
+     - 926
+     - 952
+   * - no kick
+     - fast, 105 C
+     - 1.25 V
+     - falling
+     - 234
+     - 501
+     - 568
+     - 620
+     - 644
 
-Before the change the extra rising delay at 600 mV is all in the
-preamplifier (PRE at 661 against 270 ps at VREF 1.25 V). With the 60 fF of
-the well the same circuit gave 1.600 ns rising and 0.783 ns falling there
-(32.7 % UI). After the change, with the well, the two edges of PRE differ
-by at most about 100 ps at either swing, and the gain stage and the shifter
-add 530 to 590 ps on either edge. Without the well the kick overshoots, and
-the rising edge of PRE leads the falling one by 24 to 117 ps.
+At the three conditions probed, the changes to the gain stage and the
+shifter move no stage by more than 6 ps without mismatch. The kick
+takes 209 ps off the rising edge at VREF 0.8 V and 292 ps at 1.25 V, and
+costs the falling edge 8 and 21 ps.
+
+The worst case is fast, 105 C, VREF 0.8 V, and its falling edge is the slow
+one, from PRE to CSO. IN falls to 0.2 V there, and the input device goes
+into triode with its drain on the mirror diode. The common node stops
+about 50 to 90 mV above the mirror, some 300 ps after the input crossing,
+and no longer discharges into the mirror diode. The mirror then peaks at
+1.08 V against 1.18 V at VREF 1.25 V, PRE falls through its balance level
+at 1.2 V/ns against 1.5 V/ns, and the CS stage needs PRE about 0.19 V below
+balance before CSO reaches the shifter's trip. The same floor leaves the
+common node only 0.46 V to climb on a rising edge against 0.59 V at
+VREF 1.25 V, so the fixed kick overshoots and the rising edge is 55 ps
+faster than at 1.25 V. The case does not come from the kick, as the "no
+kick" rows show. A smaller kick would bring it back, but it slows the cold
+rising edge, which the mismatch rows bind (design notes, Large input
+swings).
 
 Rows
 ----
@@ -310,33 +265,49 @@ PRBS-7 of the 200 mV eye at 500 mV, and sawrx_meas.eye reads its DJ.
      - Fast
    * - swing_dcd
      - at most 5 % UI
-     - 4.30 (-40 C, 1.25 V)
+     - 2.39 (105 C, 1.25 V)
      - 3.99 (105 C, 0.8 V)
-     - 4.96 (105 C, 0.8 V)
+     - 4.92 (105 C, 0.8 V)
    * - swing_tpd
      - at most 1.5 ns
-     - 0.968 (105 C, 1.25 V)
-     - 0.826 (105 C, 0.8 V)
-     - 0.731 (105 C, 0.8 V)
-   * - eye500_dj
+     - 0.946 (105 C, 1.25 V)
+     - 0.824 (105 C, 0.8 V)
+     - 0.729 (105 C, 0.8 V)
+   * - swing_dj
      - at most 0.1 UI
-     - 0.028 (-40 C, 1.25 V)
-     - 0.038 (105 C, 0.8 V)
-     - 0.048 (105 C, 0.8 V)
+     - 0.026 (105 C, 0.8 V)
+     - 0.043 (105 C, 0.8 V)
+     - 0.050 (105 C, 0.8 V)
 
-These are the worst of the four conditions at each corner, from runs on
-2026-12-25 with the extracted pair and bias and the 60 fF standing in for the
-well. Without it, as in this commit's netlists, the kick overshoots at
-VREF 0.8 V and 105 C, and swing_dcd reads 6.30, 7.38 and 7.50 % UI there at
-slow, typical and fast (all other conditions at most 4.80 % UI), while
-swing_tpd stays at most 0.957 ns. The margin at fast, 105 C, VREF 0.8 V is
-small with the well too, so the rows must be run again once the well
-junction is part of the netlist.
+These are the worst of the four conditions at each corner, from one run of
+``signoff sim signoff/sawrx.toml tpd dcd dcd800 offset gm power vrefkick
+func loopgain kick wake pdpulse swing eye500`` on 2026-12-26, on the
+extracted pair and bias with the other blocks as schematics. The swing_dcd
+margin is smallest at fast, 105 C, VREF 0.8 V (rise 0.606 ns, fall
+0.729 ns), for the reason given above.
 
-The change costs little on the specification's rows. With the 60 fF in
-place, tpd reads 1.276 ns at slow, 105 C, VREF 0.8 V on the extracted core
-against 1.272 ns before the change, and 1.244 ns on the schematic. The
-200 mV DCD is at most 3.84 % UI, gm_supply 1.20 %, input_range 1.95 %, the
-VREF kick 2.26 mV at the pin and 3.24 mV at the gate, the power 1.79 mW at
-tt, and the offset sigma 2.35 mV over 10 samples at tt, and the function
-rows see no wrong bit.
+The same run holds every other row of the receiver. tpd reads 1.276 ns at
+slow, 105 C, VREF 0.8 V, the 200 mV DCD at most 4.12 % UI (fast, -40 C,
+VREF 1.25 V), the 800 Mb/s DCD 4.93 % UI, the offset sigma 2.56 mV over
+50 samples at tt, gm_supply 1.20 % and input_range 1.95 %, the VREF kick
+2.26 mV at the pin and 3.24 mV at the gate, and the power 1.93 mW at tt.
+The function rows see no wrong bit. The wake-up reads at most 23.23 ns
+(slow, 105 C, VDDIO 3.0 V), up from 13.81 ns, because the shifter's larger
+reference diode and mirror put more gate on VR (design notes, Large input
+swings).
+
+Mismatch
+--------
+
+The mismatch sweep runs the swing bench at slow, VREF 1.25 V, -40 and
+105 C, with 20 samples (rows swing_dcd_samples and swing_dcd_3sigma, each
+at most 10 % UI). The rising edge spreads most, because CSO reaches the
+shifter's trip only once PRE is within about 40 mV of its clamped high level
+at slow, -40 C. Any shift of the PRE window down against the CS trip then
+delays the rising edge steeply, and the mean of the rising delay under
+mismatch lies 27 ps above its value without mismatch. The devices behind the
+spread and the figures of the last run are in the mismatch notes (Mismatch,
+With the well junction). In that run (20 samples, slow, VREF
+1.25 V) the worst sample reads 7.10 % UI and the mean plus three sigma
+8.98 % UI, both at -40 C, against 8.89 and 11.39 % UI with the previous
+gain stage and shifter.

@@ -6,13 +6,13 @@ xlimit limit limit_gate VSS VSS sg13_hv_nmos w=160u l=0.5u ng=32 $ about 3.5 I_L
 
 * The limit has its own diode fed from the load's, so its 0.4 pF of gate stays
 * off BN and its current follows I_L.
-xlimcopy limit_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ copy of the load diode, 30 uA
+xlimcopy limit_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ half the load diode, 30 uA
 xlimdio limit_gate limit_gate VSS VSS sg13_hv_nmos w=7.5u l=0.5u $ sets the limit at about 640 uA
 
 * LOAD
-xleg load_gate BN VSS VSS sg13_hv_nmos w=5u l=0.5u $ half bias unit, 30 uA without a cascode
-xloaddio load_gate load_gate VDDIO VDDIO sg13_hv_pmos w=4u l=0.5u $ local diode
-xload CSO load_gate VDDIO VDDIO sg13_hv_pmos w=24u l=0.5u ng=6 $ six diodes, I_L 180 uA
+xleg load_gate BN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ one bias unit, 60 uA without a cascode, 3.1 mV sigma against 4.4 mV for half a unit
+xloaddio load_gate load_gate VDDIO VDDIO sg13_hv_pmos w=8u l=0.5u ng=2 $ local diode, a third of the load
+xload CSO load_gate VDDIO VDDIO sg13_hv_pmos w=24u l=0.5u ng=6 $ three diodes, I_L 180 uA
 xdecap load_gate VDDIO cap_cmim w=10u l=10u $ 150 fF against the CSO kick through the load
 
 * HIGH CLAMP
@@ -35,7 +35,7 @@ xoff_foot clamp_foot PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle
 * with no current flowing, it sagged through the clamp stack below the
 * shifter's trip and put a pulse on OUT.
 xhold_pd hold PDH VSS VSS sg13_hv_nmos w=1u l=0.5u $ sets the hold at every power-down
-xhold_run hold load_gate VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ half the load diode, releases the hold in about 2 ns
+xhold_run hold load_gate VDDIO VDDIO sg13_hv_pmos w=2u l=0.5u $ quarter of the load diode, releases the hold in about 2 ns
 
 * WIRING
 xc_limit limit VSS cparasitic c=3f

@@ -2,9 +2,9 @@
 
 * REFERENCE
 xpref VR PDH VDDIO VDDIO sg13_hv_pmos w=0.5u l=8u $ 5.3 to 6.1 uA over the three corners, off while PDH is high
-xnref VR VR VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ reference diode
-xnmir G VR VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ 1:1 copy into the load diode
-xpdio G G VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ load diode, about 1/13 of the load current
+xnref VR VR VSS VSS sg13_hv_nmos w=2u l=2u $ reference diode, 3.5 mV threshold sigma against 14 mV at 0.5/0.5 um
+xnmir G VR VSS VSS sg13_hv_nmos w=16u l=2u ng=8 $ eight copies into the load diode, 1.2 mV sigma
+xpdio G G VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=4 $ load diode, four of the load's fingers, 3.9 mV sigma
 xcg VDD G cap_cmim w=6u l=6u $ about 55 fF, keeps the X edges from moving G
 xc_vr VR VSS cparasitic c=2f
 xc_g G VSS cparasitic c=2f
