@@ -211,11 +211,10 @@ periods (|wake_time|) after PD falls.
 
 WAKE_CYCLES and CLOCK_PERIOD_PS (2500 by default) are parameters of the
 module. Elaboration stops with an error when their product lies outside
-40 to 100 ns. OUT is settled within 13.84 ns of PD falling, but after a long
-power-down the first input edge at slow meets its delay only some 30 ns after
-PD falls, once the PRE clamp has settled, so the low end is 40 ns, where the
-pdpulse bench times the first edge. The high end is the specification's
-wake-up time. A clock
+46.5 to 100 ns, that is twice the worst wake-up on transistors (23.23 ns) at
+the low end and the specification's wake-up time at the high end. The pdpulse
+bench times the first input edge 40 ns after PD falls, earlier than RDY can
+rise. A clock
 other than 400 MHz needs both set.
 
 Specification rows

@@ -697,9 +697,14 @@ Wake-up sequencer and flow
   the balance source doubled to 20 uA the receiver with IN low put a full
   pulse on OUT at wake-up at slow, 105 C (pdpulse with the edges at 27.7 ns,
   104 % of VDD), while -40 C was clean. The circuit was left as it was, and
-  the sequencer's lower bound is 40 ns, where the pdpulse bench times the
-  first edge (1.37 ns at slow, -40 C). Icarus refuses 15 cycles at 2500 ps
-  and accepts 16.
+  the sequencer's lower bound was raised to 40 ns, where the pdpulse bench
+  times the first edge (1.37 ns at slow, -40 C).
+- The larger reference of the level shifter, sized for mismatch, made the
+  worst wake-up 23.23 ns at slow, 105 C, VDDIO 3.0 V (wake bench, extracted
+  core), because its 36 um2 of gate on VR charges slowly at wake-up. The
+  sequencer's lower bound is twice that, 46.5 ns, so Icarus refuses 18
+  cycles at 2500 ps and accepts 19. The pdpulse bench still times the first
+  edge at 40 ns, earlier than RDY can rise.
 
 Datasheet
 ---------

@@ -3,10 +3,9 @@
 `timescale 1ns / 1ps
 
 module sawrx_wake #(
-    // WAKE_CYCLES times the clock period must lie between 40 ns and the 100 ns
-    // guaranteed by the specification. OUT is settled within 13.84 ns, but at
-    // slow the first edge meets its delay only some 30 ns after PD falls, once
-    // the PRE clamp has settled. The default of 32 gives 80 ns at 400 MHz.
+    // WAKE_CYCLES times the clock period must lie between 46.5 ns (twice the
+    // 23.23 ns worst wake-up on transistors) and the 100 ns guaranteed by the
+    // specification. The default of 32 gives 80 ns at 400 MHz.
     parameter int WAKE_CYCLES = 32,
     parameter int CLOCK_PERIOD_PS = 2500  // the SDC's clk_period
 ) (
@@ -20,8 +19,8 @@ module sawrx_wake #(
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES + 1);
 
     // WAKE TIME BOUND
-    if (WAKE_CYCLES * CLOCK_PERIOD_PS < 40000 || WAKE_CYCLES * CLOCK_PERIOD_PS > 100000)
-        $error("WAKE_CYCLES times CLOCK_PERIOD_PS is outside 40 to 100 ns");
+    if (WAKE_CYCLES * CLOCK_PERIOD_PS < 46500 || WAKE_CYCLES * CLOCK_PERIOD_PS > 100000)
+        $error("WAKE_CYCLES times CLOCK_PERIOD_PS is outside 46.5 to 100 ns");
 
     // RESET RELEASE
     // The reset asserts at once and releases two clock edges later, so PD

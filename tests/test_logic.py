@@ -66,7 +66,7 @@ def test_missing_garbled_or_doubled_figures_fail(text):
 def test_sequencer_passes_its_testbench(tmp_path):
     figures = logic.bench(*project(tmp_path), 120)
     assert {name: figures[name] for name in NAMES} == {"failures": 0, "bits": 176, "wakes": 3, "wake_ns": 80}
-    assert 0 < figures["settle_ns"] < 40
+    assert 0 < figures["settle_ns"] < 46.5
 
 
 def test_rdy_one_cycle_early_is_caught(tmp_path):
@@ -132,8 +132,8 @@ def test_reset_failures_count_as_testbench_failures(tmp_path, monkeypatch, capsy
 
 @pytest.mark.parametrize("parameters, refused", [
     (["WAKE_CYCLES=8"], True),
-    (["WAKE_CYCLES=15"], True),
-    (["WAKE_CYCLES=16"], False),
+    (["WAKE_CYCLES=18"], True),
+    (["WAKE_CYCLES=19"], False),
     (["WAKE_CYCLES=40"], False),
     (["WAKE_CYCLES=41"], True),
     (["CLOCK_PERIOD_PS=5000"], True),
@@ -145,7 +145,7 @@ def test_wake_time_is_bounded_at_elaboration(tmp_path, parameters, refused):
     result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "wake.vvp"), "-s", "sawrx_wake", *options,
                              str(ROOT / logic.RTL)], capture_output=True, text=True)
     assert (result.returncode != 0) == refused
-    assert ("outside 40 to 100 ns" in result.stdout + result.stderr) == refused
+    assert ("outside 46.5 to 100 ns" in result.stdout + result.stderr) == refused
 
 
 def test_missing_model_fails(tmp_path):

@@ -9,7 +9,7 @@ module sawrx_wake_bench (
 
     localparam int  WAKE_CYCLES = 32;
     localparam time PERIOD = 2500;
-    localparam time WAKE_MIN = 40000;    // first edge within its delay at every corner
+    localparam time WAKE_MIN = 46500;    // twice the worst wake-up on transistors
     localparam time WAKE_MAX = 100000;   // the specification's wake-up time
     localparam int  SYNC_CYCLES = 3;     // request synchroniser and the PD register
     localparam int  RELEASE_CYCLES = 5;  // reset synchroniser ahead of that
@@ -151,7 +151,7 @@ module sawrx_wake_bench (
             if ($time - CHECK_DELAY - pd_fell != WAKE_CYCLES * PERIOD)
                 fault(wake_time, "RDY rose off the wake count");
             if ($time - CHECK_DELAY - pd_fell < WAKE_MIN || $time - CHECK_DELAY - pd_fell > WAKE_MAX)
-                fault(wake_time, "wake time outside 40 to 100 ns");
+                fault(wake_time, "wake time outside 46.5 to 100 ns");
             if (settled < SETTLED_BITS)
                 fault(early_rdy, "RDY rose before OUT was settled");
             if ($time - CHECK_DELAY - pd_fell > wake_longest)

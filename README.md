@@ -70,7 +70,7 @@ The pictures are written by `make picture` (layout/picture.py).
 
 The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 200 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100 mV, which is never fitted, and at 300 mV, outside the fitted span, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. Both read the eye height as the lowest one less the highest zero anywhere within 0.4 UI of the eye's centre, so an edge that wanders into the middle 0.8 UI closes the eye before a bit is wrong. The fit is made at VREF 0.8 V with each corner's own tail current, and the model's pair has a common node, so it carries the delay out to 600 mV of overdrive (row model_tpd_600) and the DJ of a PRBS at 500 mV about VREF (row model_dj_500).
 
-`rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between 40 ns, by which the first input edge after a power-down of any length meets its delay at every corner (OUT itself is settled within 13.84 ns), and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
+`rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between twice the worst wake-up on transistors (2 x 23.23 ns, at slow, 105 C) and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
 
 ## Results
 
