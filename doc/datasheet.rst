@@ -50,7 +50,9 @@ The receiver is the subcircuit ``sawrx IN VREF PD OUT VDDIO VDD VSS``.
    * - IN
      - input
      - VDDIO, analog
-     - data from the pad, behind the pad cell's secondary protection
+     - data from the pad, behind the pad cell's secondary protection,
+       about 135 fF at the pin and 365 fF with the pad cell (tt, a scratch
+       AC run of the design review's large-swing round, extracted core)
    * - VREF
      - input
      - VDDIO, analog
@@ -274,7 +276,10 @@ either side of VREF the duty-cycle distortion of the 1010 pattern is at most
 |swing_dcd_worst| (|swing_dcd_where|) and the delay of either edge at most
 |swing_tpd_worst| (|swing_tpd_where|). On 127 bits of PRBS-7 at 500 mV either
 side of VREF the transistors' DJ is at most |swing_dj_worst|
-(|swing_dj_where|).
+(|swing_dj_where|). The rows stop at 600 mV. At 900 mV about VREF 1.25 V the
+DCD read 6.04 % UI at slow, -40 C in a scratch run of the design review's
+large-swing round, within the specification's limit but above the 5 % of the
+600 mV row.
 
 .. include:: datasheet_agreement.rst
    :start-after: .. eye begins

@@ -383,7 +383,15 @@ Every case below was shown by a run or a measurement on the drawn cells.
        low the pair's common node must slew up on the tail current before
        the VREF side conducts.
      - high
-     - @G1_FIX@
+     - A 100 fF cap_cmim from IN into the tail node lifts the common node
+       through the cascodes on a rising edge, and the high PRE clamp is
+       32 um wide with a 160 um replica. The level shifter's reference and
+       the gain stage's load leg were sized up, because they set most of
+       the DCD spread under mismatch at 600 mV. At ±600 mV the worst DCD is
+       4.92 % UI (fast, 105 C, VREF 0.8 V) and the worst delay 0.946 ns, and
+       the DJ at ±500 mV is at most 0.050 UI. With 20 mismatch samples at
+       slow the 600 mV DCD reaches 7.10 % UI, mean plus three sigma
+       8.98 % UI (doc/swing.rst, doc/mismatch.rst).
      - project rows swing_dcd, swing_tpd and swing_dj (benches swing and
        eye500), ``make mismatch``
    * - G2
@@ -479,3 +487,97 @@ Every case below was shown by a run or a measurement on the drawn cells.
        prints the sequencer's cell and die area, and the undrawn blocks'
        area is estimated from their schematics and labelled so.
      - ``tests/test_datasheet.py``, ``tests/test_flow.py``
+
+Review of the large-swing change
+--------------------------------
+
+The tail-node kick and the wider clamp were driven by a designer with no part
+in the change, against the specification and with the cases a GTL, GTL+ or
+SSTL user meets. The runs used the extracted pair and bias on the commit
+before the shifter and gain-stage sizing, unless the fix names a later run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - An input edge 27.7 ns after PD fell, the sequencer's lower bound at
+       the time, was delayed by 1.550 ns at slow, -40 C, VREF 1.0 V after a
+       long power-down. At wake-up the balance node lifts high_gate through
+       the 160 um replica, and the 2.5 uA sink needs about 70 ns to pull it
+       back, so PRE sits high.
+     - high
+     - A capacitor on high_gate fixed the edge but put a pulse on OUT at
+       wake-up at slow, 105 C (doc/notes.rst). The sequencer's lower bound
+       is now twice the worst wake-up, 46.5 ns, and the pdpulse bench times
+       the first edge at 40 ns after every fall of PD.
+     - project row pulse_first_edge, ``tests/test_logic.py``
+   * - L2
+     - The model missed model_tpd_600 (18.0 % at fast) and model_dj_500
+       (0.0224 UI at fast, 105 C), because its rising delay grew with the
+       swing while the transistors' now falls.
+     - high
+     - The model's tail node and cascode carry the kick, and the fit takes
+       the delays at a large overdrive (model/README.md).
+     - project rows model_tpd_600 and model_dj_500 at every corner, -40 and
+       105 C
+   * - L3
+     - The model bench stopped at slow, 105 C, because its gm deck swept a
+       single point: both ends were printed to six digits and the span
+       rounded to just under one step.
+     - high
+     - The sweep ends half a step past its second point.
+     - ``tests/test_model.py``, bench model at slow
+   * - L4
+     - At ±900 mV the DCD read 6.04 % UI at slow, -40 C, VREF 1.25 V,
+       against the 5 % of the ±600 mV row (45.2 % before the change).
+     - medium
+     - Not mended. The rows hold the swing to ±600 mV, and the datasheet
+       gives the ±900 mV figure. It lies within the specification's
+       10 % UI.
+     - datasheet, large swings
+   * - L5
+     - At ff with the cap corner wcs, 105 C, VREF 0.8 V, ±600 mV the DCD
+       read 6.20 % UI, against 5.20 % at the fast corner then.
+     - medium
+     - Not mended. The swing bench is not in ``make crossings``.
+     - open
+   * - L6
+     - At fast, VREF 1.25 V, ±900 mV the VREF kick read 6.32 mV at the pin
+       and 9.17 mV at the gate (5.42 and 7.77 mV before the change), against
+       the 5 mV of the ±200 mV rows.
+     - medium
+     - Not mended. The rows run at the specification's ±200 mV.
+     - rows vref_kick and vref_kick_gate at ±200 mV
+   * - L7
+     - IN toggling by ±600 mV during power-down kicks the tail node above
+       VDDIO (3.71 V at tt), and the power-down current rose to 0.341 uA
+       (0.002 uA before), within the specification's 1 uA.
+     - low
+     - Not mended.
+     - row pd_current with IN static
+   * - L8
+     - The kick reaches the bias lines: BP moves 30.7 mV and BN 24.5 mV at
+       ±600 mV (3.4 and 7.0 mV before). The edges moved by at most 29 ps
+       over lone-bit patterns.
+     - low
+     - Not mended.
+     - rows swing_dcd and swing_dj
+   * - L9
+     - IN's capacitance rose from 58 to 135 fF at the receiver pin and from
+       300 to 365 fF with the pad (tt).
+     - low
+     - The datasheet's pin table gives it.
+     - datasheet
+   * - L10
+     - The swing notes said the well junction was left out, and their
+       figures came from a 60 fF stand-in.
+     - low
+     - doc/swing.rst and doc/notes.rst were rewritten from runs with the
+       kit diode.
+     - doc/swing.rst
