@@ -482,6 +482,34 @@ Verilog-A model and its fit
   read 77.8 % on the model at slow before the well diode, whose DJ was
   0.016 UI, so the window leaves 0.1 UI for the edges. With 60 ps edges the
   height falls below 80 % at about 0.19 UI of DJ (synthetic PRBS).
+- With the tail kick in the preamp, the coupling from IN to the common node
+  fitted to 64.8 fF on the 400 mV rise, and the model's rise grew again above
+  300 mV (0.815 against 0.705 ns at 600 mV) while its fall was 9 % long there,
+  so tpd_600_error_pct read 15.5 % (model bench, tt, 25 C, extracted pair and
+  bias, run base_tt25). A plain capacitor lifts the node on both edges, but
+  the drawn kick reaches the node only through the tail node and the
+  cascode, which pass a rising kick and cut off on a falling one. The refit
+  at 50 and 200 mV after the coupling fit also left the 400 mV rise 6.2 %
+  off. The model now has a tail node kicked from IN and a square-law
+  cascode into the common node in place of the coupling.
+- With that tail node (200 fF, cascode overdrive 0.2 V) and the kick fitted
+  on the 400 mV rise, the 600 mV rise was still 15.0 % long, and a fit that
+  took turns between the kick and the delays at 50 and 200 mV did not
+  close. Once the node is lifted the 400 mV rise hardly moves with the
+  kick (0.762 ns at 253 fF, 0.748 ns at 840 fF), each refit undid the kick's
+  step, and the fall fit swung until the 400 mV fall read 0.455 ns. The kick
+  is now the drawn 100 fF and is not fitted. A cascode overdrive of 0.1 V,
+  as the cascodes run near weak inversion, passes the kick on within about
+  0.1 ns and brought the 600 mV rise from 8.2 % to 2.8 % long (model runs on
+  the transistor figures of base_tt25, tt, 25 C).
+- Fitted at 50 and 200 mV, the model then held every delay within 8.2 %,
+  but dj_500_difference_ui read 0.0215 UI (model 0.0026 against 0.0240 UI).
+  The transistors' fall is about 45 ps longer than their rise at 500 mV,
+  and that difference is most of their large-swing DJ, while the model's
+  two edges were within 7 ps of each other there. The fit now takes 50 and
+  400 mV, which gave 0.0063 UI and every delay within 3.5 % (same runs).
+  The rows still judge 100, 300 and 600 mV and the 500 mV DJ, none of them
+  fitted.
 
 Wake-up sequencer and flow
 --------------------------

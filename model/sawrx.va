@@ -1,28 +1,30 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Defaults marked "tt fit" come from `signoff sim signoff/sawrx.toml model --corner tt`
-// on 2026-12-25, with the extracted pair and bias and the other blocks as schematics.
+// Defaults marked "tt fit" come from `signoff sim signoff/sawrx.toml model --corner tt --at temp=25`
+// on 2026-12-26, with the extracted pair and bias and the other blocks as schematics.
 // The model bench fits them again at every corner.
 
 module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     inout in, vref, pd, out, vddio, vdd, vss;
     electrical in, vref, pd, out, vddio, vdd, vss;
-    electrical common, pre, gain, bias;
+    electrical tail_node, common, pre, gain, bias;
 
     // PREAMP
-    parameter real gm_nominal = 701.79e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
-    parameter real gm_slope = 0.010868;                             // share of gm per volt of VDDIO, tt fit
-    parameter real input_offset = -0.5e-3;                          // V of IN - VREF at the trip, tt fit
-    parameter real tail_current = 160e-6 from (0:inf);              // A, the preamp tail at tt
-    parameter real common_capacitance = 100e-15 from (0:inf);      // F on the pair's common source, extracted and well
-    parameter real gate_capacitance = 0 from [0:inf);                // F from IN to the common node, fit
+    parameter real gm_nominal = 696.231e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
+    parameter real gm_slope = 0.0123929;                            // share of gm per volt of VDDIO, tt fit
+    parameter real input_offset = -0.560869e-3;                     // V of IN - VREF at the trip, tt fit
+    parameter real tail_current = 156.462e-6 from (0:inf);          // A, the preamp tail, tt fit
+    parameter real common_capacitance = 100e-15 from (0:inf);       // F on the pair's common source, extracted and well
+    parameter real kick_capacitance = 100e-15 from [0:inf);         // F from IN to the tail node, the drawn capacitor
+    parameter real tail_capacitance = 200e-15 from (0:inf);         // F on the tail node, cascode gates and source drains
+    parameter real cascode_overdrive = 0.1 from (0:inf);            // V, cascode overdrive at the tail current
     parameter real threshold = 0.6 from (0:inf);                    // V, pair |VT| with the well on the source
-    parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair
-    parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common node in power-down
+    parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair and the cascode
+    parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common and tail nodes in power-down
     parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
-    parameter real rise_capacitance = 109.74e-15 from (0:inf);      // F on PRE while OUT rises, tt fit
-    parameter real fall_capacitance = 148.17e-15 from (0:inf);      // F on PRE while OUT falls, tt fit
+    parameter real rise_capacitance = 141.253e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
+    parameter real fall_capacitance = 140.617e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
     parameter real window = 0.3 from (0:inf);                       // V, full width of the PRE clamp
     parameter real clamp_conductance = 10e-3 from (0:inf);          // S beyond the window
     parameter real clamp_knee = 10e-3 from (0:inf);                 // V
@@ -30,8 +32,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     // GAIN STAGE
     parameter real gain_knee = 20e-3 from (0:inf);                  // V of PRE for tanh(1)
     parameter real gain_overdrive = 3.0 from (1:inf);               // target level, in units of the stage clamp
-    parameter real rise_time_constant = 2.4766e-9 from (0:inf);     // s, tt fit
-    parameter real fall_time_constant = 2.3352e-9 from (0:inf);     // s, tt fit
+    parameter real rise_time_constant = 2.35644e-9 from (0:inf);    // s, tt fit
+    parameter real fall_time_constant = 2.56604e-9 from (0:inf);    // s, tt fit
     parameter real stage_clamp = 100.0 from (0:inf);                // clamp slope against the pole's
     parameter real edge_knee = 0.05 from (0:inf);
 
@@ -41,9 +43,9 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
 
     // POWER-DOWN AND WAKE-UP
     parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
-    parameter real wake_time_constant = 4.6319e-9 from (0:inf);     // s, tt fit
+    parameter real wake_time_constant = 5.14839e-9 from (0:inf);    // s, tt fit
 
-    real supply, enable, gm, beta, tail, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
+    real supply, enable, gm, beta, tail, cascode, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
     real target, rising, time_constant, stop, level;
 
     analog function real softplus;
@@ -65,20 +67,29 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
         I(bias) <+ (V(bias) - enable)/wake_time_constant;
         I(bias) <+ ddt(V(bias));
 
+        // TAIL AND CASCODE
+        // IN kicks the tail node through kick_capacitance. The cascode is a
+        // square law of the node's rise above its rest (zero here), so it passes
+        // a rising kick on to the common node at once, and after a falling kick
+        // it stays off until the tail current has recharged the node.
+        tail = V(bias)*tail_current;
+        cascode = tail*pow(softplus((V(tail_node) + cascode_overdrive)/pair_knee)
+                  /softplus(cascode_overdrive/pair_knee), 2);
+        I(tail_node) <+ (cascode - tail + common_leak*V(tail_node))/tail_capacitance;
+        I(tail_node) <+ ddt(V(tail_node) - kick_capacitance/tail_capacitance*V(in, tail_node));
+
         // INPUT PAIR
-        // Two square-law PMOS share the tail current on the common node. A
-        // rising edge after a long low waits while that node slews up on the
-        // tail current, helped by the IN side's gate capacitance, and the
-        // balance of the two sets how the delay moves with swing.
+        // Two square-law PMOS share the cascode's current on the common node.
+        // A rising edge after a long low waits while that node slews up, and
+        // the kick sets how that wait moves with swing.
         gm = gm_nominal*(1.0 + gm_slope*(V(vddio, vss) - 3.3));
         beta = gm*gm/tail_current;
-        tail = V(bias)*tail_current;
         in_overdrive = pair_knee*softplus((V(common) - V(in) + input_offset - threshold)/pair_knee);
         vref_overdrive = pair_knee*softplus((V(common) - V(vref) - threshold)/pair_knee);
         in_current = 0.5*beta*in_overdrive*in_overdrive;
         vref_current = 0.5*beta*vref_overdrive*vref_overdrive;
-        I(common) <+ (in_current + vref_current + common_leak*V(common, vref) - tail)/common_capacitance;
-        I(common) <+ ddt(V(common) - gate_capacitance/common_capacitance*V(in, common));
+        I(common) <+ (in_current + vref_current + common_leak*V(common, vref) - cascode)/common_capacitance;
+        I(common) <+ ddt(V(common));
 
         // PREAMP
         // While the bias is low the stage is pulled to its low side, as the

@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "bench" / "model"
 # The tpd and dcd rows bind at VREF 0.8 V, so the fit is made there.
 VREF = 0.8
-FITTED_OVERDRIVES = (0.05, 0.2)
+# The fit spans the smallest overdrive and a large one, so the compared ones lie inside it or just beyond.
+FITTED_OVERDRIVES = (0.05, 0.4)
 CHECKED_OVERDRIVE = 0.1
-STEPPED_OVERDRIVES = (0.1, 0.3, 0.4, 0.6)
-SLEW_OVERDRIVE = 0.4
+STEPPED_OVERDRIVES = (0.1, 0.2, 0.3, 0.6)
 STEP_PERIOD = 30e-9
 GM_STEP = 0.2e-3
 SWEPT_OVERDRIVES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.6)
@@ -35,9 +35,6 @@ SETTLE = 20e-9
 START = {"rise_capacitance": 0.2e-12, "fall_capacitance": 0.2e-12,
          "rise_time_constant": 2.5e-9, "fall_time_constant": 2.5e-9}
 WAKE_START = 5e-9
-# The extracted pair puts 51 fF on its common source and its well about 50 fF more.
-COMMON_CAPACITANCE = 100e-15
-GATE_START = 50e-15
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)")
@@ -298,54 +295,40 @@ def prbs_run(corner, name, bits, parameters=None, swing=EYE_SWING):
 
 # FIT
 
-def fit_common_node(corner, parameters, target):
-    """Solve the common node for the rising delay at SLEW_OVERDRIVE, (parameters, runs).
-
-    The gate coupling speeds a large rising edge, and a larger node slows it. The coupling is
-    solved first, and the node is grown only where the model without coupling is already too fast.
-    The delays at 50 and 200 mV move a little with both, so the caller solves those again.
-    """
-    def rise(**changes):
-        return delays_at(corner, SLEW_OVERDRIVE, dict(parameters, **changes))["rise"]
-
-    if rise(gate_capacitance=0.0) > target:
-        value, _, runs = fit.fit_one(lambda capacitance: rise(gate_capacitance=capacitance), target, GATE_START,
-                                     falling=True)
-        return dict(parameters, gate_capacitance=value), runs + 1
-    value, _, runs = fit.fit_one(lambda capacitance: rise(common_capacitance=capacitance), target,
-                                 2 * COMMON_CAPACITANCE)
-    return dict(parameters, common_capacitance=value, gate_capacitance=0.0), runs + 1
-
-
-def fit_model(corner):
-    """Transistor figures, fitted parameters and the model's figures at this corner."""
+def transistor_figures(corner):
+    """The transistors' delays, offset, gm, tail current and wake-up at this corner."""
     transistor = {"delays": delay_table(corner, FITTED_OVERDRIVES), "offset": offset(corner)}
     transistor["gm"], transistor["tail"] = transistor_gm(corner)
     for edge, delays in stepped_delays(corner).items():
         transistor["delays"][edge].update(delays)
     transistor["wake_waves"], transistor["wake"] = wake_run(corner, "transistor_wake")
+    return transistor
 
+
+def fit_parameters(corner, transistor):
+    """The model's parameters fitted to the transistor figures, and the count of model runs."""
     gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
     parameters = {"gm_nominal": gm_nominal, "gm_slope": gm_slope, "input_offset": transistor["offset"],
                   "tail_current": transistor["tail"], "wake_time_constant": WAKE_START}
     parameters.update(START)
     fitted = {edge: {overdrive: transistor["delays"][edge][overdrive] for overdrive in FITTED_OVERDRIVES}
               for edge in fit.EDGES}
-    parameters.update(common_capacitance=COMMON_CAPACITANCE, gate_capacitance=0.0)
-    parameters, _, delay_runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial),
-                                               fitted, parameters)
-    parameters, slew_runs = fit_common_node(corner, parameters, transistor["delays"]["rise"][SLEW_OVERDRIVE])
-    parameters, _, refit_runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial),
-                                               fitted, parameters)
-    delay_runs += slew_runs + refit_runs
+    parameters, _, runs = fit.fit_delays(lambda trial: delay_table(corner, FITTED_OVERDRIVES, trial), fitted,
+                                         parameters)
 
     def model_wake(time_constant):
         return wake_run(corner, "model_wake", dict(parameters, wake_time_constant=time_constant))[1]
 
     first = max(transistor["wake"] / 2, 0.2e-9)
     parameters["wake_time_constant"], _, wake_runs = fit.fit_one(model_wake, transistor["wake"], first)
-    model = {"delays": stepped_delays(corner, parameters), "runs": delay_runs + wake_runs,
-             "offset": offset(corner, parameters)}
+    return parameters, runs + wake_runs
+
+
+def fit_model(corner):
+    """Transistor figures, fitted parameters and the model's figures at this corner."""
+    transistor = transistor_figures(corner)
+    parameters, runs = fit_parameters(corner, transistor)
+    model = {"delays": stepped_delays(corner, parameters), "runs": runs, "offset": offset(corner, parameters)}
     model["gm"] = measured_model_gm(corner, parameters, model["offset"])
     model["wake_waves"], model["wake"] = wake_run(corner, "model_wake", parameters)
     return transistor, parameters, model
@@ -403,8 +386,6 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
         "rise_time_constant_ns": parameters["rise_time_constant"] * 1e9,
         "fall_time_constant_ns": parameters["fall_time_constant"] * 1e9,
         "wake_time_constant_ns": parameters["wake_time_constant"] * 1e9,
-        "common_capacitance_ff": parameters["common_capacitance"] * 1e15,
-        "gate_capacitance_ff": parameters["gate_capacitance"] * 1e15,
         "model_runs": model["runs"],
         "eye_dj_ui": model_eye["dj_ui"],
         "eye_width_ui": model_eye["width_ui"],

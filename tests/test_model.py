@@ -121,9 +121,11 @@ def test_merge_fails_on_a_garbled_header(tmp_path):
 
 def test_defaults_read_the_typed_values():
     typed = model.defaults()
-    assert typed["gm_nominal"] == pytest.approx(701.79e-6)
-    assert typed["input_offset"] == pytest.approx(-0.5e-3)
     assert typed["preamp_resistance"] == pytest.approx(100e3)
+    assert typed["kick_capacitance"] == pytest.approx(100e-15)
+    assert typed["cascode_overdrive"] == pytest.approx(0.1)
+    # The fitted defaults are retyped with the circuit, so only their presence is fixed.
+    assert typed["gm_nominal"] > 0 and "input_offset" in typed
 
 
 @pytest.mark.parametrize("text", [
@@ -203,7 +205,7 @@ def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 6
               for edge in ("rise", "fall")}
     transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3, "wake": 7.8e-9,
                   "tail": 160e-6, "swing_eye": {"dj_ui": 0.05}}
-    model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in (0.1, 0.3, 0.4, 0.6)}
+    model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in model.STEPPED_OVERDRIVES}
                     for edge in delays}
     model_delays["rise"][0.3], model_delays["fall"][0.3] = rise_300, fall_300
     measured = {"delays": model_delays, "gm": dict(zip((3.0, 3.3, 3.6), model_gm)), "offset": model_offset,
@@ -212,7 +214,7 @@ def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 6
 
 
 FITTED = {"gm_nominal": 7.1e-4, "gm_slope": 0.01, "input_offset": -0.5e-3, "tail_current": 1.6e-4,
-          "common_capacitance": 1e-13, "gate_capacitance": 5e-14, "rise_capacitance": 1.1e-13,
+          "rise_capacitance": 1.1e-13,
           "fall_capacitance": 1.5e-13, "rise_time_constant": 2.5e-9, "fall_time_constant": 2.3e-9,
           "wake_time_constant": 4.6e-9}
 
@@ -230,6 +232,8 @@ def test_figures_compare_model_and_transistors(rise_300, fall_300, model_gm, wor
     assert result["tpd_600_error_pct"] == pytest.approx(0.0)
     assert result["dj_500_difference_ui"] == pytest.approx(0.03)
     assert result["tpd_error_pct"] == pytest.approx(0.0)
+    assert result["tpd_200_error_pct"] == pytest.approx(0.0)
+    assert "tpd_400_error_pct" not in result
     assert result["gm_difference_pct"] == pytest.approx(worst_gm * 100)
     assert result["model_gm_36_us"] == pytest.approx(model_gm[2] * 1e6)
     assert result["offset_difference_mv"] == pytest.approx(1.0)
@@ -255,6 +259,46 @@ def test_large_swing_dj_difference_in_either_order(transistor_dj, model_dj):
     assert result["dj_500_difference_ui"] == pytest.approx(0.03)
     assert result["transistor_dj_500_ui"] == transistor_dj
     assert result["tail_current_ua"] == pytest.approx(160)
+
+
+# FIT
+
+def test_rows_judge_overdrives_outside_the_fit():
+    assert not set(model.FITTED_OVERDRIVES) & set(model.STEPPED_OVERDRIVES)
+    assert {model.CHECKED_OVERDRIVE, 0.3, 0.6} <= set(model.STEPPED_OVERDRIVES)
+    assert min(model.FITTED_OVERDRIVES) < model.CHECKED_OVERDRIVE < max(model.FITTED_OVERDRIVES)
+
+
+def synthetic_delays(corner, overdrives, parameters=None):
+    """A model whose delay is a slew into the window and a share of its pole, per edge."""
+    return {edge: {overdrive: parameters[f"{edge}_capacitance"] * 0.15 / 1e-3 / overdrive
+                   + 0.3 * parameters[f"{edge}_time_constant"] for overdrive in overdrives}
+            for edge in ("rise", "fall")}
+
+
+def test_fit_parameters_solves_the_fitted_overdrives_and_keeps_the_drawn_kick(monkeypatch):
+    true = {"rise_capacitance": 0.12e-12, "fall_capacitance": 0.15e-12,
+            "rise_time_constant": 2.3e-9, "fall_time_constant": 2.6e-9}
+    delays = synthetic_delays(None, model.FITTED_OVERDRIVES, true)
+    delays["rise"][0.6] = delays["fall"][0.6] = 1.0
+    transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3,
+                  "tail": 156e-6, "wake": 7.8e-9}
+    asked = set()
+
+    def delay_table(corner, overdrives, parameters=None):
+        asked.update(overdrives)
+        return synthetic_delays(corner, overdrives, parameters)
+
+    monkeypatch.setattr(model, "delay_table", delay_table)
+    monkeypatch.setattr(model, "wake_run", lambda corner, name, parameters: (None, 1.7 * parameters["wake_time_constant"]))
+    parameters, runs = model.fit_parameters(None, transistor)
+    assert asked == set(model.FITTED_OVERDRIVES)
+    for key, value in true.items():
+        assert parameters[key] == pytest.approx(value, rel=0.02)
+    assert parameters["wake_time_constant"] == pytest.approx(7.8e-9 / 1.7, rel=0.01)
+    assert parameters["tail_current"] == 156e-6
+    assert not {"kick_capacitance", "common_capacitance", "tail_capacitance"} & set(parameters)
+    assert runs <= 16
 
 
 def test_thinned_keeps_the_ends_and_drops_close_points():

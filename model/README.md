@@ -23,7 +23,8 @@ Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel
 
 The model keeps the receiver's three stages and its bias as internal states.
 
-- The input pair is two square-law PMOS on an internal common node, each carrying `beta / 2 * Vov^2` with `beta = gm^2 / tail_current`, so the small-signal gm is `gm` and the difference current is limited at the tail current. The overdrive is softened below `pair_knee` so that an off device carries a little current. The common node holds `common_capacitance` and is coupled to IN by `gate_capacitance`, and the tail current charges it. After a long low on IN the node sits low, and a rising edge waits while it slews up, which is how the rising delay moves with swing. The falling edge turns the IN side on at once.
+- The input pair is two square-law PMOS on an internal common node, each carrying `beta / 2 * Vov^2` with `beta = gm^2 / tail_current`, so the small-signal gm is `gm` and the difference current is limited at the tail current. The overdrive is softened below `pair_knee` so that an off device carries a little current. The common node holds `common_capacitance`. After a long low on IN the node sits low, and a rising edge waits while it slews up, which is how the rising delay moves with swing. The falling edge turns the IN side on at once.
+- The tail current reaches the common node through the cascode, whose source is an internal tail node with `tail_capacitance`, kicked from IN by `kick_capacitance` as the drawn capacitor does. The cascode's current is a square law of the tail node's rise, equal to the tail current at rest with an overdrive of `cascode_overdrive`. A rising kick is passed on to the common node within about 0.1 ns, so the node is lifted by the swing and the rising delay keeps falling up to 600 mV. A falling kick turns the cascode off until the tail current has recharged the tail node, which takes about 0.75 ns at 600 mV.
 - The preamp output is the pair's difference current into a capacitance on PRE. PRE is clamped to a window of 0.3 V, as the transistors clamp it, so every edge starts from the window's edge and the preamp's delay falls as 1/overdrive. The capacitance is taken by the direction of the drive (`rise_capacitance`, `fall_capacitance`), because the transistors' falling delay grows faster at low overdrive than the rising one.
 - gm follows VDDIO as `gm_nominal * (1 + gm_slope * (V(vddio) - 3.3))`.
 - The gain stage is a tanh of PRE that drives a pole towards three times its clamp level and is clamped there. Its time constants (`rise_time_constant`, `fall_time_constant`) set the fixed part of the delay, and the clamp leaves no memory of earlier bits, as the clamped CSO does.
@@ -34,35 +35,38 @@ The model keeps the receiver's three stages and its bias as internal states.
 
 | Parameter | Default | Set by |
 |---|---|---|
-| gm_nominal | 701.79 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
-| gm_slope | 1.087 %/V | fit, the same gm readings |
-| input_offset | -0.5 mV | fit, offset from DC sweeps of IN |
-| rise_capacitance, fall_capacitance | 109.7 fF, 148.2 fF | fit, delay at 50 and 200 mV overdrive |
-| rise_time_constant, fall_time_constant | 2.477 ns, 2.335 ns | fit, the same delays |
-| wake_time_constant | 4.632 ns | fit, wake-up time |
-| tail_current | 160 uA | fit, the preamp current with the pair fully switched |
-| gate_capacitance | 0 | fit, rising delay at 400 mV overdrive |
-| common_capacitance | 100 fF | fixed (the extracted pair and its well), or fit where the coupling alone can't slow the rise enough |
+| gm_nominal | 696.23 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
+| gm_slope | 1.239 %/V | fit, the same gm readings |
+| input_offset | -0.561 mV | fit, offset from DC sweeps of IN |
+| rise_capacitance, fall_capacitance | 141.3 fF, 140.6 fF | fit, delay at 50 and 400 mV overdrive |
+| rise_time_constant, fall_time_constant | 2.356 ns, 2.566 ns | fit, the same delays |
+| wake_time_constant | 5.148 ns | fit, wake-up time |
+| tail_current | 156.5 uA | fit, the preamp current with the pair fully switched |
+| common_capacitance | 100 fF | fixed, the extracted pair and its well |
+| kick_capacitance | 100 fF | fixed, the drawn kick capacitor (`xkick`) |
+| tail_capacitance, cascode_overdrive | 200 fF, 0.1 V | fixed, the cascodes' gates and the sources' drains, and the cascode near weak inversion |
 | threshold, pair_knee, common_leak | 0.6 V, 40 mV, 1 nS | fixed |
 | window | 0.3 V | the PRE clamp |
 | preamp_resistance, clamp_conductance, clamp_knee | 100 kohm, 10 mS, 10 mV | fixed |
 | gain_knee, gain_overdrive, stage_clamp, edge_knee | 20 mV, 3, 100, 0.05 | fixed |
 | output_knee, output_resistance, pd_knee | 0.1, 1 kohm, 30 mV | fixed |
 
-The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt` (2026-12-25, extracted pair and bias, other blocks as schematics).
+The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt --at temp=25` (2026-12-26, extracted pair and bias, other blocks as schematics).
 
 ## Fit
 
 The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corner on every run and shares nothing with the other benches. It simulates the transistors through the netlist that signoff hands it, with the levels above the leaves and the fixture of `bench/fixture.sp` (pads, 50 ohm source, flip-flop load):
 
-- delay at 50 and 200 mV overdrive about VREF = 0.8 V (where the tpd and dcd rows bind), both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
-- delay at 100, 300, 400 and 600 mV overdrive, timed the same way in one deck that swings IN about VREF at each overdrive in turn (30 ns per overdrive, the low level stepped before each rise)
+- delay at 50 and 400 mV overdrive about VREF = 0.8 V (the VREF at which the tpd and dcd rows bind), both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
+- delay at 100, 200, 300 and 600 mV overdrive, timed the same way in one deck that swings IN about VREF at each overdrive in turn (30 ns per overdrive, the low level stepped before each rise)
 - preamp gm at VDDIO 3.0, 3.3 and 3.6 V, as in the gm bench, and the preamp current with the pair fully switched (IN 400 mV either side of VREF, PRE held at the mirror's level), averaged over both sides and the three supplies
 - offset from DC sweeps of IN up and down, as in the offset bench, each trip refined on a 2 uV grid
 - wake-up time of one receiver with IN high, as in the wake bench
 - 127 bits of PRBS-7 at 400 Mb/s, 500 mV either side of VREF.
 
-gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 200 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The gate coupling of the common node is then solved on the rising delay at 400 mV, and the delays at 50 and 200 mV are solved again, because both move a little with it. Where the model without coupling already rises faster than the transistors, the common node's capacitance is grown instead. The wake time constant is solved the same way on the wake-up time. A failed simulation or a fit that does not close within its count stops the bench with an error.
+gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 400 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
+
+The two fitted overdrives span the swings that the rows judge. An upper point at 200 mV left the model's fall and rise at 500 mV about equal where the transistors' fall is some 45 ps longer, and that difference is most of the large-swing DJ. A fitted kick did not close either, because once the common node is lifted the 400 mV rise hardly moves with the kick, and each refit at 50 and 200 mV undid the kick's step. The kick is therefore the drawn capacitor, and it must be changed in `sawrx.va` with the circuit.
 
 The fitted model is then judged against the transistors in the same run:
 
@@ -76,13 +80,13 @@ The fitted model is then judged against the transistors in the same run:
 | `gm_difference_pct` | gm at VDDIO 3.0, 3.3 and 3.6 V, worst supply | `model_gm`, at most 2 % |
 | `default_drift_pct` | largest relative difference of the tt fit from the defaults in `sawrx.va`, tt only | `model_defaults`, at most 2 % |
 
-The 100 mV delay lies almost on the line that the fit draws through 50 and 200 mV, so it mostly shows how far the transistors are from that line. The 300 and 600 mV delays and the large-swing DJ are outside the fitted points, where the tail-current limit and the common node carry the model's delay. The 400 mV error is printed too, and its rising edge is fitted.
+Only 50 and 400 mV are fitted. The 100, 200, 300 and 600 mV delays and the 500 mV DJ are only compared, so every row above judges the model at a point that the fit does not set. The 100 mV delay lies within about 4 % of the line that the fit draws through 50 and 400 mV, so it mostly shows how far the transistors are from that line. At 300 and 600 mV the tail-current limit, the common node and the kick carry the model's delay, and 600 mV lies beyond the fitted span. The 200 mV error is printed too (`tpd_200_error_pct`) and has no row.
 
 Each corner runs at its own temperature, and the rows other than `model_tpd` and the eye rows also at -40 and 105 C, so the model is fitted and judged at both temperature ends of every corner.
 
 The model's gm is read on the model itself. Its preamp current flows only into the internal node PRE, so the `model_gm` deck steps IN by 0.2 mV about the model's own measured trip and divides the step of `v(nrx#pre)` by `preamp_resistance` (the value in the model card, else the default in `sawrx.va`). Centring the step on the trip keeps PRE within about 7 mV of zero, where the clamp draws under 0.1 % of the preamp current.
 
-The logic bench runs the model with the defaults typed into `sawrx.va`, so `model_defaults` fails at tt when a circuit change moves the fit by more than 2 %. The defaults must then be refitted from a tt run of this bench. The defaults are read from the `parameter real` lines of `sawrx.va`, and a missing, doubled or unreadable default stops the bench. Note that `input_offset` is judged by its relative difference as well, so at tt an offset moved by 0.01 mV from -0.5 mV already asks for a refit.
+The logic bench runs the model with the defaults typed into `sawrx.va`, so `model_defaults` fails at tt when a circuit change moves the fit by more than 2 %. The defaults must then be refitted from a tt run of this bench. The defaults are read from the `parameter real` lines of `sawrx.va`, and a missing, doubled or unreadable default stops the bench. Note that `input_offset` is judged by its relative difference as well, so at tt an offset moved by 0.012 mV from -0.56 mV already asks for a refit.
 
 The same run then sends 1016 bits of PRBS-7 at 400 Mb/s, 200 mV either side of VREF with 100 ps edges, through the fixture into the fitted model. `sawrx_meas/eye.py` folds the OUT crossings at VDD/2 on the bit grid. DJ is their peak-to-peak spread, the eye width is 1 UI less the DJ, and the eye height is the lowest sampled one less the highest sampled zero at the eye's centre. The `eye` bench does the same on transistors for 127 bits at tt.
 
