@@ -506,10 +506,22 @@ Verilog-A model and its fit
   but dj_500_difference_ui read 0.0215 UI (model 0.0026 against 0.0240 UI).
   The transistors' fall is about 45 ps longer than their rise at 500 mV,
   and that difference is most of their large-swing DJ, while the model's
-  two edges were within 7 ps of each other there. The fit now takes 50 and
-  400 mV, which gave 0.0063 UI and every delay within 3.5 % (same runs).
-  The rows still judge 100, 300 and 600 mV and the 500 mV DJ, none of them
-  fitted.
+  two edges were within 7 ps of each other there. A fit at 50 and 400 mV
+  gave 0.0063 UI and every delay within 3.5 % (same runs).
+- Fitted at 50 and 400 mV, the model's rise at 600 mV was 6.9 % long at tt,
+  105 C and 7.9 % at fast, 105 C, because the transistors' rise falls by
+  70 ps from 400 to 600 mV there and the model's by 20 ps.
+  dj_500_difference_ui read 0.0223 UI at tt, 105 C and 0.0192 UI at fast,
+  105 C (model bench, run corners_a). A cascode overdrive of 0.05 V, with or
+  without a 100 fF tail node, left the 600 mV rise 7.4 and 7.0 % long and
+  the DJ difference at 0.025 and 0.024 UI (model runs on the transistor
+  figures of corners_a, tt, 105 C), so the kick's speed is not what limits
+  the model there. The fit now takes 50 and 500 mV, which gave 0.0114 UI
+  and the 600 mV rise 4.1 % long in the same runs.
+- The model_gm deck failed at tt, -40 C and slow, 105 C with "indexing a
+  scalar" (run corners_a). Its DC sweep of IN stopped exactly on its second
+  point, and at those trips (-0.963 mV at tt, -40 C) rounding dropped that
+  point. The sweep now stops half a step past it.
 
 Wake-up sequencer and flow
 --------------------------

@@ -23,8 +23,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair and the cascode
     parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common and tail nodes in power-down
     parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
-    parameter real rise_capacitance = 141.253e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
-    parameter real fall_capacitance = 140.617e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
+    parameter real rise_capacitance = 142.518e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
+    parameter real fall_capacitance = 142.607e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
     parameter real window = 0.3 from (0:inf);                       // V, full width of the PRE clamp
     parameter real clamp_conductance = 10e-3 from (0:inf);          // S beyond the window
     parameter real clamp_knee = 10e-3 from (0:inf);                 // V
@@ -32,8 +32,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     // GAIN STAGE
     parameter real gain_knee = 20e-3 from (0:inf);                  // V of PRE for tanh(1)
     parameter real gain_overdrive = 3.0 from (1:inf);               // target level, in units of the stage clamp
-    parameter real rise_time_constant = 2.35644e-9 from (0:inf);    // s, tt fit
-    parameter real fall_time_constant = 2.56604e-9 from (0:inf);    // s, tt fit
+    parameter real rise_time_constant = 2.33758e-9 from (0:inf);    // s, tt fit
+    parameter real fall_time_constant = 2.52463e-9 from (0:inf);    // s, tt fit
     parameter real stage_clamp = 100.0 from (0:inf);                // clamp slope against the pole's
     parameter real edge_knee = 0.05 from (0:inf);
 
@@ -43,7 +43,7 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
 
     // POWER-DOWN AND WAKE-UP
     parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
-    parameter real wake_time_constant = 5.14839e-9 from (0:inf);    // s, tt fit
+    parameter real wake_time_constant = 5.14625e-9 from (0:inf);    // s, tt fit
 
     real supply, enable, gm, beta, tail, cascode, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
     real target, rising, time_constant, stop, level;

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "bench" / "model"
 # The tpd and dcd rows bind at VREF 0.8 V, so the fit is made there.
 VREF = 0.8
-# The fit spans the smallest overdrive and a large one, so the compared ones lie inside it or just beyond.
-FITTED_OVERDRIVES = (0.05, 0.4)
+# The fit spans the smallest overdrive and the large-swing PRBS's, so the compared ones lie inside it or just beyond.
+FITTED_OVERDRIVES = (0.05, 0.5)
 CHECKED_OVERDRIVE = 0.1
 STEPPED_OVERDRIVES = (0.1, 0.2, 0.3, 0.6)
 STEP_PERIOD = 30e-9
@@ -262,7 +262,8 @@ def measured_model_gm(corner, parameters, trip):
     resistance = parameters.get("preamp_resistance") or defaults().get("preamp_resistance")
     if not resistance or resistance <= 0:
         raise MeasureError("the model has no positive default for preamp_resistance")
-    fields = {"LOW": f"{trip - GM_STEP / 2:.6g}", "HIGH": f"{trip + GM_STEP / 2:.6g}", "STEP": f"{GM_STEP:.6g}",
+    # The sweep stops half a step past its second point, because a stop on that point is lost to rounding at some trips.
+    fields = {"LOW": f"{trip - GM_STEP / 2:.6g}", "HIGH": f"{trip + GM_STEP:.6g}", "STEP": f"{GM_STEP:.6g}",
               "RESISTANCE": f"{resistance:.6g}"}
     names = [f"gm_{supply:.1f}" for supply in SUPPLIES]
     values = printed(simulate(corner, "model_gm.sp", "model_gm", parameters, fields), names, "model_gm")

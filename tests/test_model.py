@@ -261,6 +261,22 @@ def test_large_swing_dj_difference_in_either_order(transistor_dj, model_dj):
     assert result["tail_current_ua"] == pytest.approx(160)
 
 
+def test_model_gm_sweep_holds_two_points_at_an_awkward_trip(monkeypatch):
+    seen = {}
+
+    def simulate(corner, template, name, parameters=None, fields=None):
+        seen.update(fields)
+        return "gm_3.0 = 700\ngm_3.3 = 702\ngm_3.6 = 704\n"
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    # At this trip a stop on the second point fell to rounding, and ngspice swept one point.
+    gm = model.measured_model_gm(None, {"preamp_resistance": 1e5}, -0.963044e-3)
+    low, high, step = (float(seen[key]) for key in ("LOW", "HIGH", "STEP"))
+    assert step < high - low < 2 * step
+    assert low + step / 2 == pytest.approx(-0.963044e-3, abs=1e-8)
+    assert gm[3.3] == pytest.approx(702e-6)
+
+
 # FIT
 
 def test_rows_judge_overdrives_outside_the_fit():

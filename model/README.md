@@ -38,9 +38,9 @@ The model keeps the receiver's three stages and its bias as internal states.
 | gm_nominal | 696.23 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
 | gm_slope | 1.239 %/V | fit, the same gm readings |
 | input_offset | -0.561 mV | fit, offset from DC sweeps of IN |
-| rise_capacitance, fall_capacitance | 141.3 fF, 140.6 fF | fit, delay at 50 and 400 mV overdrive |
-| rise_time_constant, fall_time_constant | 2.356 ns, 2.566 ns | fit, the same delays |
-| wake_time_constant | 5.148 ns | fit, wake-up time |
+| rise_capacitance, fall_capacitance | 142.5 fF, 142.6 fF | fit, delay at 50 and 500 mV overdrive |
+| rise_time_constant, fall_time_constant | 2.338 ns, 2.525 ns | fit, the same delays |
+| wake_time_constant | 5.146 ns | fit, wake-up time |
 | tail_current | 156.5 uA | fit, the preamp current with the pair fully switched |
 | common_capacitance | 100 fF | fixed, the extracted pair and its well |
 | kick_capacitance | 100 fF | fixed, the drawn kick capacitor (`xkick`) |
@@ -57,16 +57,16 @@ The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt
 
 The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corner on every run and shares nothing with the other benches. It simulates the transistors through the netlist that signoff hands it, with the levels above the leaves and the fixture of `bench/fixture.sp` (pads, 50 ohm source, flip-flop load):
 
-- delay at 50 and 400 mV overdrive about VREF = 0.8 V (the VREF at which the tpd and dcd rows bind), both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
+- delay at 50 and 500 mV overdrive about VREF = 0.8 V (the VREF at which the tpd and dcd rows bind), both edges, timed from the pad crossing VREF to OUT crossing VDD/2 as in the tpd bench
 - delay at 100, 200, 300 and 600 mV overdrive, timed the same way in one deck that swings IN about VREF at each overdrive in turn (30 ns per overdrive, the low level stepped before each rise)
 - preamp gm at VDDIO 3.0, 3.3 and 3.6 V, as in the gm bench, and the preamp current with the pair fully switched (IN 400 mV either side of VREF, PRE held at the mirror's level), averaged over both sides and the three supplies
 - offset from DC sweeps of IN up and down, as in the offset bench, each trip refined on a 2 uV grid
 - wake-up time of one receiver with IN high, as in the wake bench
 - 127 bits of PRBS-7 at 400 Mb/s, 500 mV either side of VREF.
 
-gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 400 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
+gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 500 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
 
-The two fitted overdrives span the swings that the rows judge. An upper point at 200 mV left the model's fall and rise at 500 mV about equal where the transistors' fall is some 45 ps longer, and that difference is most of the large-swing DJ. A fitted kick did not close either, because once the common node is lifted the 400 mV rise hardly moves with the kick, and each refit at 50 and 200 mV undid the kick's step. The kick is therefore the drawn capacitor, and it must be changed in `sawrx.va` with the circuit.
+The fit spans 50 mV and the 500 mV of the large-swing PRBS. The transistors' fall is 45 to 100 ps longer than their rise at 500 mV, and that difference is most of their large-swing DJ. With the upper point at 200 mV the model's two edges came out about equal there, and with it at 400 mV the model's rise at 600 mV was still 7 to 8 % long at 105 C, where the transistors' rise keeps falling faster than the model's. A fitted kick did not close either, because once the common node is lifted the 400 mV rise hardly moves with the kick, and each refit of the two delays undid the kick's step. The kick is therefore the drawn capacitor, and it must be changed in `sawrx.va` with the circuit.
 
 The fitted model is then judged against the transistors in the same run:
 
@@ -80,7 +80,7 @@ The fitted model is then judged against the transistors in the same run:
 | `gm_difference_pct` | gm at VDDIO 3.0, 3.3 and 3.6 V, worst supply | `model_gm`, at most 2 % |
 | `default_drift_pct` | largest relative difference of the tt fit from the defaults in `sawrx.va`, tt only | `model_defaults`, at most 2 % |
 
-Only 50 and 400 mV are fitted. The 100, 200, 300 and 600 mV delays and the 500 mV DJ are only compared, so every row above judges the model at a point that the fit does not set. The 100 mV delay lies within about 4 % of the line that the fit draws through 50 and 400 mV, so it mostly shows how far the transistors are from that line. At 300 and 600 mV the tail-current limit, the common node and the kick carry the model's delay, and 600 mV lies beyond the fitted span. The 200 mV error is printed too (`tpd_200_error_pct`) and has no row.
+Only 50 and 500 mV are fitted. The 100, 200, 300 and 600 mV delays are only compared, so `model_tpd`, `model_tpd_300` and `model_tpd_600` judge the model at points that the fit does not set. The large-swing DJ is read at the fitted 500 mV, so its edge-to-edge part follows from the fit, and `model_dj_500` mainly judges how the model's delay depends on the earlier bits. The 100 mV delay lies 2.7 % (rise) and 4.5 % (fall) from the line that the fit draws through 50 and 500 mV at tt, 25 C, so it mostly shows how far the transistors are from that line. At 300 and 600 mV the tail-current limit, the common node and the kick carry the model's delay, and 600 mV lies beyond the fitted span. The 200 mV error is printed too (`tpd_200_error_pct`) and has no row.
 
 Each corner runs at its own temperature, and the rows other than `model_tpd` and the eye rows also at -40 and 105 C, so the model is fitted and judged at both temperature ends of every corner.
 
