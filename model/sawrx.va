@@ -13,7 +13,7 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     // PREAMP
     parameter real gm_nominal = 696.231e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
     parameter real gm_slope = 0.0123929;                            // share of gm per volt of VDDIO, tt fit
-    parameter real input_offset = -0.560869e-3;                     // V of IN - VREF at the trip, tt fit
+    parameter real input_offset = -0.545187e-3;                     // V of IN - VREF at the trip, tt fit
     parameter real tail_current = 156.462e-6 from (0:inf);          // A, the preamp tail, tt fit
     parameter real common_capacitance = 100e-15 from (0:inf);       // F on the pair's common source, extracted and well
     parameter real kick_capacitance = 100e-15 from [0:inf);         // F from IN to the tail node, the drawn capacitor
@@ -23,8 +23,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair and the cascode
     parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common and tail nodes in power-down
     parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
-    parameter real rise_capacitance = 142.518e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
-    parameter real fall_capacitance = 142.607e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
+    parameter real rise_capacitance = 142.035e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
+    parameter real fall_capacitance = 142.877e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
     parameter real window = 0.3 from (0:inf);                       // V, full width of the PRE clamp
     parameter real clamp_conductance = 10e-3 from (0:inf);          // S beyond the window
     parameter real clamp_knee = 10e-3 from (0:inf);                 // V
@@ -32,8 +32,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     // GAIN STAGE
     parameter real gain_knee = 20e-3 from (0:inf);                  // V of PRE for tanh(1)
     parameter real gain_overdrive = 3.0 from (1:inf);               // target level, in units of the stage clamp
-    parameter real rise_time_constant = 2.33758e-9 from (0:inf);    // s, tt fit
-    parameter real fall_time_constant = 2.52463e-9 from (0:inf);    // s, tt fit
+    parameter real rise_time_constant = 2.3359e-9  from (0:inf);    // s, tt fit
+    parameter real fall_time_constant = 2.46681e-9 from (0:inf);    // s, tt fit
     parameter real stage_clamp = 100.0 from (0:inf);                // clamp slope against the pole's
     parameter real edge_knee = 0.05 from (0:inf);
 
@@ -43,7 +43,7 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
 
     // POWER-DOWN AND WAKE-UP
     parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
-    parameter real wake_time_constant = 5.14625e-9 from (0:inf);    // s, tt fit
+    parameter real wake_time_constant = 11.111e-9  from (0:inf);    // s, tt fit
 
     real supply, enable, gm, beta, tail, cascode, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
     real target, rising, time_constant, stop, level;

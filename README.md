@@ -145,7 +145,8 @@ The attempts that did not help are in `doc/notes.rst`. At VREF 1.25 V the stages
 ### Margins outside CI
 
 - `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at low supply, and ss or ff devices with the opposite passives). Every row holds with the extracted core, the worst delay being 1.121 ns, and `doc/crossings.rst` has the figures.
-- `make mismatch` runs tpd and dcd with 20 mismatch samples at the slow corner, at VREF 0.8 V and at -40 and 105 C. With the extracted core the worst sample reaches 1.334 ns and 6.63 % UI (mean plus three sigma 1.366 ns and 7.62 % UI), and `doc/mismatch.rst` has the statistics and the devices behind the spread.
+- `make mismatch` runs tpd and dcd with 20 mismatch samples at the slow corner, at VREF 0.8 V and at -40 and 105 C, and the ±600 mV swing at VREF 1.25 V. With the extracted core the worst sample reaches 1.418 ns, 4.36 % UI at ±200 mV and 7.10 % UI at ±600 mV (mean plus three sigma 1.461 ns, 6.54 % and 8.98 % UI), and `doc/mismatch.rst` has the statistics and the devices behind the spread.
+- `doc/swing.rst` gives the delay by stage at ±200 and ±600 mV before and after the tail-node kick, and the large-swing rows at each corner.
 - `doc/input_range.rst` derives the input range term by term at slow, -40 C, VDDIO 3.0 V from the operating point.
 
 ### Stability of the reference
@@ -178,7 +179,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | `make logic`, `make flow` | the sequencer's logic bench and its flow, alone |
 | `make datasheet RUN=FOLDER` | writes the datasheet's row table and plots from a finished signoff run (FOLDER holds sawrx/, sawrx_pair/ and sawrx_bias/) and build/agreement/, with PLOT_PYTHON naming a Python that has matplotlib |
 | `make crossings` | the crossing runs, outside CI (about 7 minutes on 2 cores, 4.5 on 4) |
-| `make mismatch` | tpd and dcd with mismatch at the slow corner, outside CI (about 11 minutes on 2 cores) |
+| `make mismatch` | tpd, dcd and the ±600 mV swing with mismatch at the slow corner, outside CI |
 | `make check` | runs the tests, the rule script and `signoff run` on every configuration in `signoff/`, as CI does |
 
 `.ci/run` installs what the checks use and calls `make check`. matplotlib is needed by `make datasheet` only, and neither the machine nor CI has it. A virtual environment serves, for example `python3 -m venv build/plot`, `build/plot/bin/pip install matplotlib` and then `make datasheet RUN=build/signoff PLOT_PYTHON=build/plot/bin/python`.

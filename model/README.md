@@ -37,10 +37,10 @@ The model keeps the receiver's three stages and its bias as internal states.
 |---|---|---|
 | gm_nominal | 696.23 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
 | gm_slope | 1.239 %/V | fit, the same gm readings |
-| input_offset | -0.561 mV | fit, offset from DC sweeps of IN |
-| rise_capacitance, fall_capacitance | 142.5 fF, 142.6 fF | fit, delay at 50 and 500 mV overdrive |
-| rise_time_constant, fall_time_constant | 2.338 ns, 2.525 ns | fit, the same delays |
-| wake_time_constant | 5.146 ns | fit, wake-up time |
+| input_offset | -0.545 mV | fit, offset from DC sweeps of IN |
+| rise_capacitance, fall_capacitance | 142.0 fF, 142.9 fF | fit, delay at 50 and 500 mV overdrive |
+| rise_time_constant, fall_time_constant | 2.336 ns, 2.467 ns | fit, the same delays |
+| wake_time_constant | 11.11 ns | fit, wake-up time |
 | tail_current | 156.5 uA | fit, the preamp current with the pair fully switched |
 | common_capacitance | 100 fF | fixed, the extracted pair and its well |
 | kick_capacitance | 100 fF | fixed, the drawn kick capacitor (`xkick`) |
