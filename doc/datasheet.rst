@@ -320,12 +320,13 @@ Behavioural model
 system simulation, compiled by OpenVAF. Its ports are those of the
 subcircuit, in the order ``in vref pd out vddio vdd vss``, and its defaults
 are the fit at tt. The model bench refits it at every corner from the
-transistors and judges it against them on delay at 100 and 300 mV, gm over
-VDDIO and offset (rows model_tpd, model_tpd_300, model_gm and model_offset
-above). The model is good from 50 to 300 mV of overdrive. Above that the
-transistors' rising delay grows again and the model's does not, so at 500 mV
-the model's rising edge is 15 to 20 % early at tt and slow. It draws no
-supply current and has no noise.
+transistors, fitting each edge's delay at 50 and 500 mV, and judges it
+against them on delay at 100, 300 and 600 mV, on the DJ of a PRBS at 500 mV
+about VREF, on gm over VDDIO and on offset (rows model_tpd, model_tpd_300,
+model_tpd_600, model_dj_500, model_gm and model_offset above), at -40 and
+105 C. The model carries the tail-node kick through its own tail node and
+cascode, so its rising delay falls with the swing as the transistors' does.
+It draws no supply current and has no noise.
 
 Area
 ----
