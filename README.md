@@ -155,7 +155,7 @@ The loopgain bench reads the positive-feedback return ratio at DC (0.60 to 0.61 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. All three configurations, `signoff/sawrx.toml`, `signoff/sawrx_pair.toml` and `signoff/sawrx_bias.toml`, end in SIGNOFF PASS, and `signoff/pending` lists nothing. The model, logic and flow benches also need OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
+The project needs `signoff`, the sign-off command installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. All three configurations, `signoff/sawrx.toml`, `signoff/sawrx_pair.toml` and `signoff/sawrx_bias.toml`, end in SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the redraw of the bias core with the whole macro, which no check of signoff reads. The model, logic and flow benches also need OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project:
 
