@@ -774,3 +774,8 @@ Project commands
   constraints. The same bench passed under a plain ``make sim-flow``, and
   failed again from a two-job make with nothing else changed. The sim
   targets now clear MAKEFLAGS for signoff.
+- Under ``make check PYTHON=build/venv/bin/python``, as CI calls it, 27
+  tests of the Makefile failed, while pytest alone passed them. The outer
+  make passed its relative PYTHON through MAKEFLAGS to the make that each
+  test starts in a copy of the project, where that path does not exist. The
+  tests now start their make without the outer make's variables.

@@ -36,7 +36,10 @@ def copy_project(folder):
 
 
 def make(folder, *arguments, fail_bench="", fake=False):
-    environment = dict(os.environ, FAIL_BENCH=fail_bench, PYTHON=sys.executable)
+    # Run as from a shell, not under the make of make check, whose command-line variables would reach it.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment.update(FAIL_BENCH=fail_bench, PYTHON=sys.executable)
     if fake:
         bin_folder = folder / "fake_bin"
         bin_folder.mkdir(exist_ok=True)
