@@ -329,17 +329,22 @@ def mim_filter(path):
         words = line.split("$")[0].split()
         if not words or not words[0].lower().startswith("x") or "cap_cmim" not in words:
             continue
-        sizes = dict(word.split("=", 1) for word in words if "=" in word)
-        try:
-            width, length = (number(sizes[key].rstrip("u"), f"{path}: {words[0]}") for key in ("w", "l"))
-        except KeyError:
-            raise MeasureError(f"{path}: {words[0]} gives no w or l") from None
+        width, length = instance_size(path, words)
         count += 1
         area += width * length
         edge += 2 * (width + length)
     if not count:
         raise MeasureError(f"{path}: no cap_cmim instance")
     return count, area, area * MIM_AREA_FARAD + edge * MIM_EDGE_FARAD
+
+
+def instance_size(path, words):
+    """(w, l) in um of one instance line of a schematic, split into words."""
+    sizes = dict(word.split("=", 1) for word in words if "=" in word)
+    try:
+        return tuple(number(sizes[key].rstrip("u"), f"{path}: {words[0]}") for key in ("w", "l"))
+    except KeyError:
+        raise MeasureError(f"{path}: {words[0]} gives no w or l") from None
 
 
 def device_area(path, skip=()):
@@ -353,11 +358,7 @@ def device_area(path, skip=()):
             continue
         if not any(word.startswith(("sg13_hv_", "sg13_lv_")) or word == "rppd" for word in words):
             continue
-        sizes = dict(word.split("=", 1) for word in words if "=" in word)
-        try:
-            width, length = (number(sizes[key].rstrip("u"), f"{path}: {words[0]}") for key in ("w", "l"))
-        except KeyError:
-            raise MeasureError(f"{path}: {words[0]} gives no w or l") from None
+        width, length = instance_size(path, words)
         total += width * length
         count += 1
     if not count:

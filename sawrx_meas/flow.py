@@ -33,8 +33,8 @@ def read_slack(path):
     return found["setup_slack"], found["hold_slack"]
 
 
-def read_violations(path):
-    """Violations left by detailed routing, from the flow's metrics of the route step."""
+def read_metrics(path):
+    """One of the flow's JSON metrics files, as a dict."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -42,7 +42,12 @@ def read_violations(path):
         metrics = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: not JSON ({error})") from None
-    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    return metrics if isinstance(metrics, dict) else {}
+
+
+def read_violations(path):
+    """Violations left by detailed routing, from the flow's metrics of the route step."""
+    value = read_metrics(path).get("detailedroute__route__drc_errors")
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise MeasureError(f"{path}: no count of detailed-routing violations")
     return value
@@ -50,16 +55,10 @@ def read_violations(path):
 
 def read_area(path):
     """(cell area, die area) in um2 from the flow's final report metrics."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        metrics = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error})") from None
+    metrics = read_metrics(path)
     areas = []
     for key in ("finish__design__instance__area", "finish__design__die__area"):
-        value = metrics.get(key) if isinstance(metrics, dict) else None
+        value = metrics.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise MeasureError(f"{path}: no positive {key}")
         areas.append(float(value))
