@@ -68,58 +68,67 @@ The pictures are written by `make picture` (layout/picture.py).
 
 `model/sawrx.va` models the receiver in continuous time, with no events, and OpenVAF compiles it (`make model`, into `build/model/sawrx.osdi`). A tanh transconductor limited at the tail current charges PRE inside its clamp window, a second limited stage with its own pole follows, and an output stage drives OUT between VSS and VDD. The preamp's gm follows VDDIO by a fitted slope, an input offset moves the trip, and a bias state rises with a first-order time constant once PD falls. While PD is high the model holds OUT at VSS. `model/README.md` gives the equations and the parameters.
 
-The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 200 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100 mV, which is never fitted, and at 300 mV, outside the fitted span, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. Both read the eye height as the lowest one less the highest zero anywhere within 0.4 UI of the eye's centre, so an edge that wanders into the middle 0.8 UI closes the eye before a bit is wrong. The fit is made at VREF 0.8 V with each corner's own tail current, and the model's pair has a common node, so it carries the delay out to 600 mV of overdrive (row model_tpd_600) and the DJ of a PRBS at 500 mV about VREF (row model_dj_500).
+The model bench (`model`, a command bench in `signoff/sawrx.toml`) simulates the transistors at its own corner in the same run. It fits the model to the delay of each edge at 50 and 500 mV overdrive, the gm at VDDIO 3.0, 3.3 and 3.6 V, the offset and the wake-up time. It then compares model and transistors at 100, 300 and 600 mV, which are never fitted, and on the DJ of 127 bits of PRBS-7 at 500 mV about VREF, and measures the model's own gm and offset. Last, it runs 1016 bits of PRBS-7 at 400 Mb/s on the fitted model and reads the DJ and the eye. The eye bench runs 127 bits of the same PRBS on the transistors at tt, so the two eyes can be compared. Both read the eye height as the lowest one less the highest zero anywhere within 0.4 UI of the eye's centre, so an edge that wanders into the middle 0.8 UI closes the eye before a bit is wrong. The fit is made at VREF 0.8 V with each corner's own tail current. The model's pair has a common node fed through its own tail node and cascode, which the drawn 100 fF kick from IN lifts on a rising edge, so the model carries the delay out to 600 mV of overdrive (row model_tpd_600) and the DJ of a PRBS at 500 mV about VREF (row model_dj_500).
 
 `rtl/sawrx_wake.sv` holds PD high in reset, and the reset takes effect without a clock. A request (`wake_req`, synchronised in two stages) drops PD, and RDY rises WAKE_CYCLES clock periods later, 32 by default (80 ns at 400 MHz). That lies between twice the worst wake-up on transistors (2 x 23.23 ns, at slow, 105 C) and the 100 ns of the specification, and elaboration stops on a count outside that window. RDY falls on the clock edge at which PD rises. The logic bench runs the RTL in Icarus through ngspice's d_cosim, driving the Verilog-A receiver while a PRBS drives IN, and counts wrong bits after RDY, an RDY before OUT is settled, a wrong request latency and a PD low during reset. An Icarus reset test counts X and Z on the outputs after reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, and the flow bench times the routed design at each corner.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0f1ba2d, on 2026-12-25, which ran `signoff run signoff/sawrx.toml` at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions. Every bench simulates the extracted sawrx_pair and sawrx_bias, and the other blocks as schematics with the kit's cparasitic wire loads, so the source column reads "extracted core". The model rows come from the fitted Verilog-A model against those transistors, the logic rows from the RTL with the model, and the flow rows from the routed sequencer. Where gives the corner and the conditions of the worst value. The commits after 0f1ba2d change documents and merge two scripts' PRBS generators without changing what they write, and the clean-clone run of the last commit gave the same figures (Testbenches below). The datasheet (`doc/datasheet.rst`) carries the same run's figures with the plots of the model beside the transistors.
+The figures below come from one `.ci/run` on a clean clone of commit ee88110 with an empty HOME, on 2026-12-26, which ran `signoff run signoff/sawrx.toml` at the three corners of the limits file (tt at 25 C, slow at ss, -40 C, 1.08 V and 3.0 V, fast at ff, 105 C, 1.32 V and 3.6 V) and at each row's extra conditions, and ended SIGNOFF PASS on all three configurations. Every bench simulates the extracted sawrx_pair and sawrx_bias, and the other blocks as schematics with the kit's cparasitic wire loads, so the source column reads "extracted core". The model rows come from the fitted Verilog-A model against those transistors, the logic rows from the RTL with the model, and the flow rows from the routed sequencer. Where gives the corner and the conditions of the worst value. The commits after ee88110 change documents and move two repeated blocks of the measurement scripts into functions, which the tests cover. The datasheet (`doc/datasheet.rst`) carries the same run's figures with the plots of the model beside the transistors.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| tpd | at most 1.5 ns | 1.234 ns | slow, 105 C, VREF 0.8 V | extracted core | met |
-| dcd | at most 10 % UI | 2.08 % UI | fast, 105 C, VREF 0.8 V | extracted core | met |
-| dcd_800 (stretch) | at most 10 % UI | 1.99 % UI | tt | extracted core | met |
-| offset_sigma | at most 5 mV | 2.08 mV | tt, sigma of 50 samples | extracted core | met |
-| gm_supply | at most 5 % | 0.98 % | slow, -40 C | extracted core | met |
-| input_range | at most 5 % | 1.95 % | fast, 105 C | extracted core | met |
-| function_tt | 0 wrong bits | 0 | tt | extracted core | met |
-| function | 0 wrong bits | 0 | tt, slow and fast | extracted core | met |
-| wake | at most 100 ns | 12.7 ns | slow, VDDIO 3.0 V | extracted core | met |
-| first_edge | at most 1.5 ns | 1.12 ns | slow, VDDIO 3.0 V | extracted core | met |
-| first_edge_rise (own) | at most 1.5 ns | 1.23 ns | slow, 105 C | extracted core | met |
-| wake_glitch | at most 10 % of VDD | 0.012 % | slow, VDDIO 3.0 V | extracted core | met |
-| pd_current | at most 1 uA | 0.053 uA | fast, VDDIO 3.6 V | extracted core | met |
-| pd_out_low | at most 50 mV | 0.0002 mV | fast, VDDIO 3.0 V | extracted core | met |
-| pd_no_float | at most 50 mV | 3e-6 mV | fast, VDDIO 3.6 V | extracted core | met |
-| power | at most 5 mW | 1.79 mW | tt | extracted core | met |
-| loop_gain | at most 0.9 | 0.603 | fast | extracted core | met |
-| startup | at least 1 uA | 29.6 uA | slow, 10 ns ramp | extracted core | met |
-| startup_off | at most 1 % | 4e-6 % | slow, 10 ns ramp | extracted core | met |
-| vref_kick (own) | at most 5 mV | 2.42 mV | fast, VREF 0.8 V | extracted core | met |
-| vref_kick_gate (own) | at most 5 mV | 3.47 mV | fast, VREF 0.8 V | extracted core | met |
-| kick_settle (own) | at most 1 % | 0.012 % | slow, 105 C | extracted core | met |
-| kick_ring (own) | at most 20 % | 4.98 % | fast, 105 C | extracted core | met |
-| model_tpd | at most 15 % | 3.28 % | fast | model against extracted core | met |
-| model_tpd_300 (own) | at most 15 % | 6.93 % | slow | model against extracted core | met |
-| model_offset (own) | at most 0.5 mV | 0 mV | every corner | model against extracted core | met |
-| model_gm (own) | at most 2 % | 0.073 % | tt | model against extracted core | met |
-| model_defaults (own) | at most 2 % | 0.0045 % | tt | model | met |
-| model_eye_dj (own) | at most 0.1 UI | 0.0167 UI | fast | model | met |
-| model_eye_width (own) | at least 0.9 UI | 0.983 UI | fast | model | met |
-| model_eye_height (own) | at least 80 % of VDD | 100 % | every corner | model | met |
-| eye_dj (own) | at most 0.1 UI | 0.0111 UI | tt | extracted core | met |
-| eye_width (own) | at least 0.9 UI | 0.989 UI | tt | extracted core | met |
-| eye_height (own) | at least 80 % of VDD | 100 % | tt | extracted core | met |
-| logic_bench | 0 failures | 0 | RTL and model at tt | RTL | met |
-| logic_reset | 0 unknown outputs | 0 | RTL | RTL | met |
-| flow_reset (own) | 0 unknown outputs | 0 | routed netlist, zero delay | routed netlist | met |
-| flow_setup | at least 0 ns | 1.014 ns | slow Liberty, 5 % derate | routed netlist | met |
-| flow_hold | at least 0 ns | 0.073 ns | fast Liberty, 5 % derate | routed netlist | met |
-| flow_route | 0 violations | 0 | detailed routing | routed netlist | met |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| tpd | at most 1.5 ns | 1.276 ns | slow, 105 C, VREF 0.8 V | extracted core |
+| dcd | at most 10 % UI | 4.11 % UI | fast, -40 C, VREF 1.25 V | extracted core |
+| dcd_800 (stretch) | at most 10 % UI | 4.94 % UI | tt | extracted core |
+| offset_sigma | at most 5 mV | 2.56 mV | tt, sigma of 50 samples | extracted core |
+| gm_supply | at most 5 % | 1.20 % | tt, -40 C | extracted core |
+| input_range | at most 5 % | 1.95 % | fast, 105 C | extracted core |
+| function_tt, function | 0 wrong bits | 0 | every corner, -40 and 105 C | extracted core |
+| wake | at most 100 ns | 23.2 ns | slow, 105 C, VDDIO 3.0 V | extracted core |
+| first_edge | at most 1.5 ns | 1.246 ns | slow, 105 C, VDDIO 3.0 V | extracted core |
+| first_edge_rise (project) | at most 1.5 ns | 1.268 ns | slow, 105 C | extracted core |
+| wake_glitch | at most 10 % of VDD | 0.014 % | slow, -40 C, VDDIO 3.6 V | extracted core |
+| pulse_wake (project) | at most 100 ns | 23.2 ns | slow, 105 C | extracted core |
+| pulse_first_edge (project) | at most 1.5 ns | 1.358 ns | slow, -40 C | extracted core |
+| pulse_glitch (project) | at most 10 % of VDD | 0.113 % | tt, -40 C | extracted core |
+| vddio_absent_out (project) | at most 50 mV | 0.011 mV | fast, 105 C | extracted core |
+| vddio_absent_current (project) | at most 1 uA | 0.151 uA | fast, 105 C | extracted core |
+| pd_current | at most 1 uA | 0.054 uA | fast, 105 C, VDDIO 3.6 V | extracted core |
+| pd_out_low | at most 50 mV | 0.0002 mV | fast, 105 C, VDDIO 3.0 V | extracted core |
+| pd_no_float | at most 50 mV | 3e-6 mV | slow, 105 C, VDDIO 3.6 V | extracted core |
+| power | at most 5 mW | 1.93 mW | tt | extracted core |
+| loop_gain | at most 0.9 | 0.603 | fast, 105 C | extracted core |
+| startup | at least 1 uA | 29.6 uA | slow, -40 C, 10 ns ramp | extracted core |
+| startup_off | at most 1 % | 5e-6 % | slow, 105 C, 10 ns ramp | extracted core |
+| swing_dcd (project) | at most 5 % UI | 4.88 % UI | fast, 105 C, VREF 0.8 V | extracted core |
+| swing_tpd (project) | at most 1.5 ns | 0.945 ns | slow, 105 C, VREF 1.25 V | extracted core |
+| swing_dj (project) | at most 0.1 UI | 0.049 UI | fast, 105 C, VREF 0.8 V | extracted core |
+| vref_kick (project) | at most 5 mV | 2.26 mV | fast, VREF 0.8 V | extracted core |
+| vref_kick_gate (project) | at most 5 mV | 3.24 mV | fast, VREF 0.8 V | extracted core |
+| kick_settle (project) | at most 1 % | 0.0065 % | fast, 105 C | extracted core |
+| kick_ring (project) | at most 20 % | 6.58 % | fast, 105 C | extracted core |
+| model_tpd | at most 15 % | 6.56 % | fast | model against extracted core |
+| model_tpd_300 (project) | at most 15 % | 5.18 % | fast, 105 C | model against extracted core |
+| model_tpd_600 (project) | at most 15 % | 4.20 % | fast, 105 C | model against extracted core |
+| model_dj_500 (project) | at most 0.02 UI | 0.0155 UI | tt, 105 C | model against extracted core |
+| model_offset (project) | at most 0.5 mV | 2e-6 mV | tt, 105 C | model against extracted core |
+| model_gm (project) | at most 2 % | 1.04 % | slow, -40 C | model against extracted core |
+| model_defaults (project) | at most 2 % | 0.0003 % | tt | model |
+| model_eye_dj (project) | at most 0.1 UI | 0.062 UI | fast | model |
+| model_eye_width (project) | at least 0.9 UI | 0.938 UI | fast | model |
+| model_eye_height (project) | at least 80 % of VDD | 98.1 % | slow | model |
+| eye_dj (project) | at most 0.1 UI | 0.040 UI | tt | extracted core |
+| eye_width (project) | at least 0.9 UI | 0.960 UI | tt | extracted core |
+| eye_height (project) | at least 80 % of VDD | 99.9 % | tt | extracted core |
+| logic_bench | 0 failures | 0 | RTL and model at tt | RTL |
+| logic_reset | 0 unknown outputs | 0 | RTL | RTL |
+| flow_reset (project) | 0 unknown outputs | 0 | routed netlist, zero delay | routed netlist |
+| flow_setup | at least 0 ns | 1.014 ns | slow and fast Liberty, 5 % derate | routed netlist |
+| flow_hold | at least 0 ns | 0.073 ns | slow and fast Liberty, 5 % derate | routed netlist |
+| flow_route | 0 violations | 0 | detailed routing | routed netlist |
 
-The same run signed off both drawn cells on their own (SIGNOFF PASS): gm_supply on the extracted pair (with the bias as its schematic) reads at most 0.97 %, and startup on the extracted bias at least 29.6 uA.
+Every row is met. The same run signed off both drawn cells on their own (SIGNOFF PASS): gm_supply on the extracted pair (with the bias as its schematic) reads at most 1.20 %, and startup on the extracted bias at least 29.6 uA. The figures for large swings, power-down pulses and an absent VDDIO are new in this run, and `doc/swing.rst` has the large-swing rows at each corner.
 
 On the schematic (every block, `signoff sim signoff/sawrx.toml tpd --schematic`, same day) the delay is 1.197 ns at slow, 105 C, VREF 0.8 V, so the extracted core adds 37 ps. That run's bias schematic carries no wire-load estimates any more, because the drawn bias replaced them.
 
@@ -188,26 +197,30 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 
 The decks are in `bench/`. IN reaches the receiver from a 50 ohm source with 100 ps edges and VREF from 500 ohm, both through the kit's sg13g2_IOPadAnalog cell. PD and the flip-flop clock come through sg13g2_buf_1 cells, and OUT drives an sg13g2_dfrbpq_1. Pads, buffers and the flip-flop have their own supplies, so the supply currents read are the receiver's own. Python scripts in `sawrx_meas/` measure what a deck can't (the worst DCD cycle, the captured PRBS bits and the power-down state across histories), and `tests/` holds their tests and those of the rule script. `bench/prbs5.sp` is generated by `python3 -m sawrx_meas.prbs --pwl bench/prbs5.sp`. The model bench writes its own decks from the templates in `bench/model/` into its run folder, and `bench/model/prbs7.sp` is generated by `python3 -m sawrx_meas.eye --pwl bench/model/prbs7.sp`. The logic bench's deck and SystemVerilog testbenches are in `bench/logic/`.
 
-The run times were measured in the same `.ci/run` on 8 cores, from each run's start and end (the model, eye, logic and flow rows in the run of commit 0f1ba2d). Devices count the kit's transistors, resistors and capacitors, fixtures and the extracted core's dummies included, but not the 212 wire capacitors of the extracted core.
+The run times were measured in the same `.ci/run` on 8 cores, from the time stamps of each run's files, so a run's seconds include its share of the waiting for a core. Devices count the instances of the kit's cells and devices in each deck after its subcircuits are expanded, fixtures and the extracted core's dummies included, but not the cparasitic wire loads or the wire capacitors of the extracted core (a count made on the decks of that run).
 
 | Bench | Runs | Simulated per run | Devices | Seconds per run | Seconds in all |
 |---|---|---|---|---|---|
-| tpd | 12 | 30 ns | 376 | 19.5 | 234 |
-| dcd | 12 | 55 ns | 376 | 40.5 | 486 |
-| dcd800 | 1 | 30 ns | 376 | 28.0 | 28 |
-| offset | 50 | two DC sweeps of 301 points | 230 | 4.5 | 223 |
-| gm | 6 | 27 operating points, 9 AC points | 141 | 19.3 | 116 |
-| func | 3 | 165 ns | 376 | 104.3 | 313 |
-| wake | 12 | 120 ns | 675 | 60.0 | 720 |
-| pdcurrent | 6 | 2 us | 1200 | 27.2 | 163 |
-| power | 1 | 55 ns | 376 | 31.9 | 32 |
-| vrefkick | 6 | 30 ns | 376 | 16.1 | 97 |
-| loopgain | 3 | one operating point, one AC point | 90 | 0.5 | 2 |
-| startup | 6 | 0.41 us and 10.4 us | 90 | 4.9 | 29 |
-| kick | 6 | 110 ns | 90 | 1.3 | 8 |
-| model | 3 | eight transistor decks (delay at 50, 200 and stepped 100 to 500 mV, gm, offset, wake-up), the fit's model runs and 2.54 us of model PRBS | 376 in the delay decks | 279 | 837 |
-| eye | 1 | 322.5 ns | 376 | 32 | 32 |
-| logic | 1 | the RTL in Icarus through d_cosim, against the model | the model | 4 | 4 |
-| flow | 1 | synthesis to detailed routing, OpenSTA at two corners, the gate-level reset test | 43 cells after synthesis | 96 | 96 |
+| tpd | 12 | 30 ns | 356 | 12.0 | 144 |
+| dcd | 12 | 55 ns | 356 | 23.7 | 284 |
+| dcd800 | 1 | 30 ns | 356 | 15.4 | 15 |
+| swing | 12 | 40 ns | 356 | 18.2 | 219 |
+| eye500 | 12 | 322.5 ns | 356 | 33.8 | 406 |
+| offset | 50 | two DC sweeps of 301 points | 210 | 2.8 | 141 |
+| gm | 6 | 27 operating points, 9 AC points | 133 | 12.1 | 73 |
+| func | 7 | 165 ns | 356 | 73.9 | 517 |
+| wake | 18 | 120 ns | 635 | 44.3 | 798 |
+| pdpulse | 6 | 480 ns, two receivers | 635 | 106.8 | 641 |
+| ioabsent | 6 | VDDIO held at 0, ramped up and down | 712 | 12.3 | 74 |
+| pdcurrent | 12 | 2 us | 1080 | 21.3 | 256 |
+| power | 1 | 55 ns | 356 | 23.8 | 24 |
+| vrefkick | 6 | 30 ns | 356 | 12.4 | 74 |
+| loopgain | 6 | one operating point, one AC point | 87 | 0.3 | 2 |
+| startup | 12 | 0.41 us and 10.4 us | 87 | 4.1 | 49 |
+| kick | 6 | 110 ns | 87 | 0.8 | 5 |
+| model | 9 | transistor decks (delay at 50 and 500 mV and stepped 100 to 600 mV, gm, offset, wake-up, a 500 mV PRBS), the fit's model runs and the model PRBS | 356 in the delay decks | 322 | 2896 |
+| eye | 1 | 322.5 ns | 356 | 35.6 | 36 |
+| logic | 1 | the RTL in Icarus through d_cosim, against the model | the model | 2.4 | 2 |
+| flow | 1 | synthesis to detailed routing, OpenSTA at two corners, the gate-level reset test | 43 cells after synthesis | 49 | 49 |
 
-The whole of `.ci/run` took 17.3 minutes on 8 cores in the run of commit 0f1ba2d. Of that, the spec check of `signoff run signoff/sawrx.toml` took 8.7 minutes and its faults 7.8, most of it the model bench, which fault_circuit_model runs again at all three corners.
+The whole of `.ci/run` took 25.7 minutes on 8 cores in the run of commit ee88110. Of that, the spec check of `signoff run signoff/sawrx.toml` took 14.7 minutes and its faults 10.0, most of both the model bench, which fault_circuit_model runs again at all three corners.

@@ -94,39 +94,29 @@ The PRBS runs use a 100 ps step limit. On a 200 ns piece at tt the DJ read 0.038
 
 ## Results
 
-Model bench, `signoff sim signoff/sawrx.toml model`, one corner each, 2026-12-25. Transistor figures are from the extracted pair and bias with the other blocks as schematics, and model figures from the fitted model with the same fixture.
+Model bench in the CI run of commit ee88110 (`signoff run signoff/sawrx.toml`, 2026-12-26), one run for each corner and temperature. Transistor figures are from the extracted pair and bias with the other blocks as schematics, and model figures from the model fitted in the same run with the same fixture. The runs at slow, -40 C and fast, 105 C are the corners' own temperatures.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| transistor rise at 100 mV | 0.937 ns | 1.085 ns | 0.851 ns |
-| model rise at 100 mV | 0.933 ns | 1.100 ns | 0.835 ns |
-| transistor fall at 100 mV | 1.005 ns | 1.117 ns | 0.945 ns |
-| model fall at 100 mV | 0.978 ns | 1.095 ns | 0.914 ns |
-| tpd_error_pct (at most 15 %) | 2.64 % | 1.91 % | 3.28 % |
-| transistor rise at 300 mV | 0.845 ns | 1.052 ns | 0.722 ns |
-| model rise at 300 mV | 0.813 ns | 0.979 ns | 0.722 ns |
-| transistor fall at 300 mV | 0.791 ns | 0.908 ns | 0.727 ns |
-| model fall at 300 mV | 0.815 ns | 0.933 ns | 0.752 ns |
-| tpd_300_error_pct (at most 15 %) | 3.78 % | 6.93 % | 3.50 % |
-| tpd_500_error_pct (no row) | 15.4 % | 20.4 % | 7.86 % |
-| offset, transistors and model | -0.5 mV | -0.1 mV | -1.5 mV |
-| transistor gm at VDDIO 3.3 V | 701.7 uS | 643.9 uS | 757.9 uS |
-| model gm at VDDIO 3.3 V | 701.3 uS | 643.6 uS | 757.5 uS |
-| gm_difference_pct (at most 2 %) | 0.073 % | 0.072 % | 0.071 % |
-| default_drift_pct (at most 2 %, tt only) | 0.0045 % | | |
-| wake-up, transistors and model | 7.82 ns | 12.62 ns | 5.47 ns |
-| model DJ, 1016 bits | 0.0063 UI | 0.0163 UI | 0.0167 UI |
-| model eye height | 100 % of VDD | 100 % of VDD | 100 % of VDD |
+| Figure | tt -40 C | tt 25 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
+|---|---|---|---|---|---|---|---|
+| tpd_error_pct, 100 mV (at most 15 %) | 1.90 | 3.43 | 5.91 | 2.16 | 5.31 | 1.74 | 6.56 |
+| tpd_300_error_pct (at most 15 %) | 2.96 | 1.07 | 4.52 | 3.28 | 3.86 | 2.33 | 5.18 |
+| tpd_600_error_pct (at most 15 %) | 1.75 | 2.76 | 4.01 | 1.80 | 3.51 | 1.75 | 4.20 |
+| transistor rise / fall at 600 mV, ns | 0.701 / 0.700 | 0.706 / 0.737 | 0.708 / 0.796 | 0.858 / 0.828 | 0.872 / 0.917 | 0.588 / 0.606 | 0.592 / 0.703 |
+| model rise / fall at 600 mV, ns | 0.709 / 0.713 | 0.725 / 0.740 | 0.736 / 0.797 | 0.862 / 0.843 | 0.903 / 0.922 | 0.598 / 0.616 | 0.617 / 0.701 |
+| DJ at 500 mV, transistors / model, UI | 0.0137 / 0.0042 | 0.0230 / 0.0087 | 0.0425 / 0.0269 | 0.0156 / 0.0073 | 0.0255 / 0.0118 | 0.0184 / 0.0098 | 0.0492 / 0.0365 |
+| dj_500_difference_ui (at most 0.02) | 0.0096 | 0.0143 | 0.0155 | 0.0083 | 0.0137 | 0.0086 | 0.0127 |
+| gm_difference_pct (at most 2 %) | 0.93 | 0.44 | 0.23 | 1.04 | 0.24 | 0.81 | 0.22 |
+| offset_difference_mv (at most 0.5) | 0.000001 | 0.000001 | 0.000002 | 0 | 0.000001 | 0 | 0 |
+| wake-up, transistors, ns | 12.86 | 14.86 | 17.01 | 17.64 | 23.17 | 9.85 | 12.95 |
+| model DJ at 200 mV, 1016 bits, UI | 0.036 | 0.040 | 0.053 | 0.026 | 0.038 | 0.043 | 0.062 |
 
-The agreement run (`make agreement`, same day) gave the same figures at the three corners. Between 50 and 200 mV both edges agree within 3.3 % at every corner. Above 200 mV the transistors' rising delay grows again (0.942 ns at 500 mV at tt, 1.207 ns at slow) while the model's keeps falling, so at 500 mV the model's rise is short by 15.5 % at tt, 20.4 % at slow and 6.6 % at fast, and its fall long by 8 to 9 %. The likely cause, not checked, is the pair's common source, which must slew up by the overdrive on the tail current before the VREF side takes the current. The model is therefore fitted up to 200 mV and held to 15 % at 300 mV, and it is not held at 500 mV.
+`default_drift_pct` is 0.0003 % at tt, 25 C, where the defaults were typed from the tt fit of the same circuit. At tt, 25 C the transistors read 0.963 and 1.041 ns at 100 mV (rise and fall) against the model's 0.930 and 1.030 ns, and 696.2 uS of gm at VDDIO 3.3 V against 693.2 uS, with an offset of -0.545 mV in both.
 
-The model's gm is 0.07 % below the fitted line at every corner, because the PRE clamp draws a small share of the preamp current in the gm deck. A copy of the model that reads VDD in place of VDDIO in its gm line reads 685.3 uS at every VDDIO at tt, 2.7 % from the transistors at 3.6 V, and a copy with the sign of `input_offset` swapped reads +0.5 mV against -0.5 mV. In the model bench at tt on patched copies, `model_gm` reads 2.67 % and `model_offset` 1.0 mV, so both fail, and `model_defaults` fails with them (2.30 % and 2.86 %).
-
-The transistor eye at tt (`eye` bench, 127 bits) reads 0.0111 UI of DJ and 100 % of VDD. The model's DJ is lower, because its stages settle fully within a bit while the transistors keep a little memory.
+The model's DJ at 500 mV is lower than the transistors' at every corner, by 0.008 to 0.016 UI. The fit sets each edge at 500 mV, so the rise-to-fall part of the DJ follows, and what is left is how the transistors' delay depends on the bits before, which the model's stages, settling fully within a bit, carry only in part.
 
 ## Planted fault
 
-`tests/faults/lshift_load_length.patch` draws the level shifter's load with l=1.3u in place of 0.13u. In `signoff run signoff/sawrx.toml --only faults` (2026-12-25) the rising delay at 100 mV grows from 0.937 to 1.526 ns at tt, and the fitted model follows it (tpd_error_pct 3.10 % at tt, 2.25 % at slow, 3.19 % at fast). Its DJ reaches 0.302 UI at tt, 0.291 UI at slow and 0.373 UI at fast against at most 0.017 UI on the clean copy, so `model_eye_dj` fails at every corner. A later model bench at tt on a patched copy gave the same DJ and delay, and `model_defaults` failed there too (120 %, from the offset of +0.1 mV against the default of -0.5 mV).
+`tests/faults/lshift_load_length.patch` draws the level shifter's load with l=1.3u in place of 0.13u. In the faults check of the same CI run the transistors' rising delay at 100 mV grows to 1.573 ns at tt, 1.578 ns at slow and 1.675 ns at fast, and the fitted model follows it (tpd_error_pct 1.82, 1.18 and 2.95 %). Its DJ at 200 mV reaches 0.270, 0.237 and 0.341 UI against at most 0.062 UI on the clean copy, so `model_eye_dj` fails at every corner.
 
 ## Agreement tables
 
