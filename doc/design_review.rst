@@ -491,9 +491,9 @@ Every case below was shown by a run or a measurement on the drawn cells.
 Review of the large-swing change
 --------------------------------
 
-The tail-node kick and the wider clamp were driven by a designer with no part
-in the change, against the specification and with the cases a GTL, GTL+ or
-SSTL user meets. The runs used the extracted pair and bias on the commit
+The tail-node kick and the wider clamp were checked against the
+specification, and with the cases a GTL, GTL+ or SSTL user meets, in a review
+kept apart from the design work. The runs used the extracted pair and bias on the commit
 before the shifter and gain-stage sizing, unless the fix names a later run.
 
 .. list-table::
