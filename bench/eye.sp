@@ -1,11 +1,6 @@
 * sawrx eye on transistors, PRBS-7 at 400 Mb/s, 200 mV either side of VREF
-.include fixture.sp
-.include model/prbs7.sp
-
-.param vref=1.0
-.param low={vref-0.2} high={vref+0.2}
-vpd pd_source 0 0
-vclk clk_source 0 0
+.param swing=0.2
+.include eye_pattern.sp
 
 * The step limit matches the model's long PRBS, so both eyes are sampled alike.
 .save v(OUT)
