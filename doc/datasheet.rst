@@ -277,9 +277,9 @@ either side of VREF the duty-cycle distortion of the 1010 pattern is at most
 |swing_tpd_worst| (|swing_tpd_where|). On 127 bits of PRBS-7 at 500 mV either
 side of VREF the transistors' DJ is at most |swing_dj_worst|
 (|swing_dj_where|). The rows stop at 600 mV. At 900 mV about VREF 1.25 V the
-DCD read 6.04 % UI at slow, -40 C in a scratch run of the design review's
-large-swing round, within the specification's limit but above the 5 % of the
-600 mV row.
+DCD read 6.38 % UI at slow, -40 C (a scratch copy of the swing deck on the
+circuit of ee88110, extracted pair, bias drawn before its src2 port), within
+the specification's limit but above the 5 % of the 600 mV row.
 
 .. include:: datasheet_agreement.rst
    :start-after: .. eye begins

@@ -538,7 +538,8 @@ before the shifter and gain-stage sizing, unless the fix names a later run.
        against the 5 % of the ±600 mV row (45.2 % before the change).
      - medium
      - Not mended. The rows hold the swing to ±600 mV, and the datasheet
-       gives the ±900 mV figure. It lies within the specification's
+       gives the ±900 mV figure, 6.38 % UI on the final circuit in a
+       scratch copy of the swing deck. It lies within the specification's
        10 % UI.
      - datasheet, large swings
    * - L5

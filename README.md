@@ -52,9 +52,9 @@ VREF must be at its level before PD falls, because the wake bench holds it there
 | Cell | Area | Wiring | Matching |
 |---|---|---|---|
 | sawrx_pair | 768 um2 | 62 fF | two rows of one 10-finger PCell each (dummy A B dummy, dummy B A dummy), gates on mirrored Metal2 tracks, one n-well on S with two ntap strips, a ptap ring labelled SUB on Metal1 |
-| sawrx_bias | 5158 um2 | 276 fF | MP2 and MP1 interleaved B2 A1 B4 A1 B2 from the pair's finger, each in its own n-well on its source, the NMOS mirror ABBA, R as two series strips and xr3 as four, each with a dummy strip at both ends |
+| sawrx_bias | 5195 um2 | 282 fF | MP2 and MP1 interleaved B2 A1 B4 A1 B2 from the pair's finger, each in its own n-well on its source, the NMOS mirror ABBA, R as two series strips and xr3 as four, each with a dummy strip at both ends |
 
-Areas are signoff's bounding boxes and wiring is the extracted capacitance (`signoff run` of each cell's configuration, 2026-12-25). The extracted pair puts 23.2 fF on each drain and 51.0 fF on S, and the drains differ by less than 1 aF. The extracted bias puts 28 fF on BP, 16 fF on BPC, 17 fF on BN and 14 fF on BNC. The whole receiver's BP carries 255 fF and BN 176 fF at tt with the extracted bias and the other blocks as schematics (read from an AC source forced on each line at its operating voltage), against a budget of 0.3 pF each.
+Areas are signoff's bounding boxes and wiring is the extracted capacitance (`signoff run` of each cell's configuration in the CI run of ee88110, 2026-12-26). The figures for single nets that follow come from extracted netlists of 2026-12-25 and were not read again from this run. The extracted pair puts 23.2 fF on each drain and 51.0 fF on S, and the drains differ by less than 1 aF. The extracted bias puts 28 fF on BP, 16 fF on BPC, 17 fF on BN and 14 fF on BNC. The whole receiver's BP carries 255 fF and BN 176 fF at tt with the extracted bias and the other blocks as schematics (read from an AC source forced on each line at its operating voltage), against a budget of 0.3 pF each.
 
 The kit's extraction leaves out n-well junctions, so the preamp adds the pair's well to its common node as the kit's n-well to substrate diode of the isolation box (`ddnwpsub`, 463.4 um2 and 88.4 um of perimeter), for lack of a plain n-well diode in the kit. It gives about 80 fF at 0 V and 46 to 49 fF over the common node's 1.7 to 2.2 V at tt, beside the 51 fF of wiring on S. In the same way the top netlist loads MP2's source (the bias port src2) with the junction of MP2's three wells (209.1 um2, 104.6 um). Each n-well of the bias carries its net's name on NWell.text, and `tests/test_wells.py` checks both diodes against the drawn wells.
 
@@ -130,7 +130,7 @@ The figures below come from one `.ci/run` on a clean clone of commit ee88110 wit
 
 Every row is met. The same run signed off both drawn cells on their own (SIGNOFF PASS): gm_supply on the extracted pair (with the bias as its schematic) reads at most 1.20 %, and startup on the extracted bias at least 29.6 uA. The figures for large swings, power-down pulses and an absent VDDIO are new in this run, and `doc/swing.rst` has the large-swing rows at each corner.
 
-On the schematic (every block, `signoff sim signoff/sawrx.toml tpd --schematic`, same day) the delay is 1.197 ns at slow, 105 C, VREF 0.8 V, so the extracted core adds 37 ps. That run's bias schematic carries no wire-load estimates any more, because the drawn bias replaced them.
+On the schematic (every block, `signoff sim signoff/sawrx.toml tpd --schematic --corner slow` on commit 2e2c07a, whose circuit is that of ee88110, 2026-12-26) the delay is 1.245 ns at slow, 105 C, VREF 0.8 V, so the extracted core adds 31 ps. That run's bias schematic carries no wire-load estimates any more, because the drawn bias replaced them.
 
 ### Delay by stage
 
@@ -160,7 +160,7 @@ The attempts that did not help are in `doc/notes.rst`. At VREF 1.25 V the stages
 
 ### Stability of the reference
 
-The loopgain bench reads the positive-feedback return ratio at DC (0.60 to 0.61 at every corner). The kick bench shows the dynamics: a 1 ns, 20 uA pulse into BN and then out of BP moves the reference current by 50 to 87 %, and 20 ns later it is back within 0.012 % at every corner and at -40 and 105 C (same CI run). The only swing past the resting current is one undershoot of at most 5 % of the peak deviation. On the schematic at slow, 105 C the next swing is under 0.1 %, so the loop is well damped.
+The loopgain bench reads the positive-feedback return ratio at DC (0.601 to 0.603 at every corner and at -40 and 105 C). The kick bench shows the dynamics: a 1 ns, 20 uA pulse into BN and then out of BP moves the reference current by 52 to 92 %, and 20 ns later it is back within 0.007 % at every corner and at -40 and 105 C (CI run of ee88110, extracted core). The only swing past the resting current is one undershoot of at most 6.6 % of the peak deviation. On the schematic at slow, 105 C the next swing is under 0.1 %, so the loop is well damped.
 
 ## Sign-off
 
