@@ -191,7 +191,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | `make mismatch` | tpd, dcd and the ±600 mV swing with mismatch at the slow corner, outside CI |
 | `make check` | runs the tests, the rule script and `signoff run` on every configuration in `signoff/`, as CI does |
 
-`.ci/run` installs what the checks use and calls `make check`. matplotlib is needed by `make datasheet` only, and neither the machine nor CI has it. A virtual environment serves, for example `python3 -m venv build/plot`, `build/plot/bin/pip install matplotlib` and then `make datasheet RUN=build/signoff PLOT_PYTHON=build/plot/bin/python`.
+`make -j 8 sim` on a fresh clone of 2e2c07a with an empty HOME ran every bench at tt, met every row and exited 0 in 17.4 minutes, most of it the model bench's three temperatures on one core each. `.ci/run` installs what the checks use and calls `make check`. matplotlib is needed by `make datasheet` only, and neither the machine nor CI has it. A virtual environment serves, for example `python3 -m venv build/plot`, `build/plot/bin/pip install matplotlib` and then `make datasheet RUN=build/signoff PLOT_PYTHON=build/plot/bin/python`.
 
 ## Testbenches
 
