@@ -1,5 +1,6 @@
 * sawrx PRBS-7 at 400 Mb/s about VREF, swing set by the including deck
 .include fixture.sp
+.include single_ended.sp
 .include model/prbs7.sp
 
 .param vref=1.0

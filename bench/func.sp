@@ -1,5 +1,6 @@
 * sawrx function, PRBS-5 twice at 400 Mb/s captured by a flip-flop at mid-eye
 .include fixture.sp
+.include single_ended.sp
 .include prbs5.sp
 
 .param vref=1.0

@@ -23,10 +23,10 @@ rin_run_low in_low IN_RUN_LOW 50
 rin_run_high in_high IN_RUN_HIGH 50
 rin_pd_low in_low IN_PD_LOW 50
 rin_pd_high in_high IN_PD_HIGH 50
-xrun_low IN_RUN_LOW VREF PD_LOW OUT_RUN_LOW VDDIO VDD_RUN_LOW 0 sawrx
-xrun_high IN_RUN_HIGH VREF PD_LOW OUT_RUN_HIGH VDDIO VDD_RUN_HIGH 0 sawrx
-xpd_low IN_PD_LOW VREF PD_HIGH OUT_PD_LOW VDDIO VDD_PD_LOW 0 sawrx
-xpd_high IN_PD_HIGH VREF PD_HIGH OUT_PD_HIGH VDDIO VDD_PD_HIGH 0 sawrx
+xrun_low IN_RUN_LOW VREF VREF PD_LOW 0 0 0 OUT_RUN_LOW VDDIO VDD_RUN_LOW 0 sawrx
+xrun_high IN_RUN_HIGH VREF VREF PD_LOW 0 0 0 OUT_RUN_HIGH VDDIO VDD_RUN_HIGH 0 sawrx
+xpd_low IN_PD_LOW VREF VREF PD_HIGH 0 0 0 OUT_PD_LOW VDDIO VDD_PD_LOW 0 sawrx
+xpd_high IN_PD_HIGH VREF VREF PD_HIGH 0 0 0 OUT_PD_HIGH VDDIO VDD_PD_HIGH 0 sawrx
 
 * The step is bounded so that the ramps are resolved and the windows hold enough points.
 .tran 0.1n 800n 0 1n

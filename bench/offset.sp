@@ -9,7 +9,7 @@ vreference VREF 0 {vref}
 * The swept source is IN - VREF itself.
 vin IN VREF 0
 vpd PD 0 0
-xdut IN VREF PD OUT VDDIO VDD 0 sawrx
+xdut IN VREF VREF PD 0 0 0 OUT VDDIO VDD 0 sawrx
 xcapture Q 0 OUT VDD VDD 0 sg13g2_dfrbpq_1
 
 .control

@@ -18,8 +18,8 @@ vpd_entry pdsource_entry 0 pwl(0 0 20n 0 20.1n {vdd})
 xpdbuffer_entry PD_ENTRY pdsource_entry LOGIC_ENTRY 0 sg13g2_buf_1
 rin_entry_low in_low IN_ENTRY_LOW 50
 rin_entry_high in_high IN_ENTRY_HIGH 50
-xh_entry_low IN_ENTRY_LOW VREF PD_ENTRY OUT_ENTRY_LOW VIO_ENTRY_LOW VCORE_ENTRY_LOW 0 sawrx
-xh_entry_high IN_ENTRY_HIGH VREF PD_ENTRY OUT_ENTRY_HIGH VIO_ENTRY_HIGH VCORE_ENTRY_HIGH 0 sawrx
+xh_entry_low IN_ENTRY_LOW VREF VREF PD_ENTRY 0 0 0 OUT_ENTRY_LOW VIO_ENTRY_LOW VCORE_ENTRY_LOW 0 sawrx
+xh_entry_high IN_ENTRY_HIGH VREF VREF PD_ENTRY 0 0 0 OUT_ENTRY_HIGH VIO_ENTRY_HIGH VCORE_ENTRY_HIGH 0 sawrx
 
 * POWERING UP IN POWER-DOWN
 * Both supplies ramp together from zero, PD follows VDD.
@@ -31,8 +31,8 @@ vlogic_powerup LOGIC_POWERUP 0 pwl(0 0 10n 0 110n {vdd})
 xpdbuffer_powerup PD_POWERUP LOGIC_POWERUP LOGIC_POWERUP 0 sg13g2_buf_1
 rin_powerup_low in_low IN_POWERUP_LOW 50
 rin_powerup_high in_high IN_POWERUP_HIGH 50
-xh_powerup_low IN_POWERUP_LOW VREF PD_POWERUP OUT_POWERUP_LOW VIO_POWERUP_LOW VCORE_POWERUP_LOW 0 sawrx
-xh_powerup_high IN_POWERUP_HIGH VREF PD_POWERUP OUT_POWERUP_HIGH VIO_POWERUP_HIGH VCORE_POWERUP_HIGH 0 sawrx
+xh_powerup_low IN_POWERUP_LOW VREF VREF PD_POWERUP 0 0 0 OUT_POWERUP_LOW VIO_POWERUP_LOW VCORE_POWERUP_LOW 0 sawrx
+xh_powerup_high IN_POWERUP_HIGH VREF VREF PD_POWERUP 0 0 0 OUT_POWERUP_HIGH VIO_POWERUP_HIGH VCORE_POWERUP_HIGH 0 sawrx
 
 * VDDIO FIRST
 * VDDIO ramps while VDD stays at zero until 400 ns, then VDD ramps with PD high.
@@ -44,8 +44,8 @@ vlogic_iofirst LOGIC_IOFIRST 0 pwl(0 0 400n 0 500n {vdd})
 xpdbuffer_iofirst PD_IOFIRST LOGIC_IOFIRST LOGIC_IOFIRST 0 sg13g2_buf_1
 rin_iofirst_low in_low IN_IOFIRST_LOW 50
 rin_iofirst_high in_high IN_IOFIRST_HIGH 50
-xh_iofirst_low IN_IOFIRST_LOW VREF PD_IOFIRST OUT_IOFIRST_LOW VIO_IOFIRST_LOW VCORE_IOFIRST_LOW 0 sawrx
-xh_iofirst_high IN_IOFIRST_HIGH VREF PD_IOFIRST OUT_IOFIRST_HIGH VIO_IOFIRST_HIGH VCORE_IOFIRST_HIGH 0 sawrx
+xh_iofirst_low IN_IOFIRST_LOW VREF VREF PD_IOFIRST 0 0 0 OUT_IOFIRST_LOW VIO_IOFIRST_LOW VCORE_IOFIRST_LOW 0 sawrx
+xh_iofirst_high IN_IOFIRST_HIGH VREF VREF PD_IOFIRST 0 0 0 OUT_IOFIRST_HIGH VIO_IOFIRST_HIGH VCORE_IOFIRST_HIGH 0 sawrx
 
 * Only the last 150 ns are stored: every copy has been static in power-down long before.
 .control

@@ -1,5 +1,6 @@
 * sawrx wake-up after short power-down pulses, two receivers with opposite IN levels
 .include fixture.sp
+.include single_ended.sp
 
 .param vref=1.0
 .param low={vref-0.1} high={vref+0.1}
@@ -33,7 +34,7 @@ vquiet quiet_source 0 pwl(0 {low} 45n {low} 45.1n {high}
 + 467n {high} 467.1n {low})
 rquiet quiet_source QUIETPAD 50
 xpadquiet 0 PADCORE 0 PADIO QUIETPAD INQUIET sg13g2_IOPadAnalog
-xquiet INQUIET VREF PD OUTQUIET VDDIO VDD 0 sawrx
+xquiet INQUIET INB VREF PD DIFF HYS1 HYS0 OUTQUIET VDDIO VDD 0 sawrx
 xcapturequiet QQUIET CLK OUTQUIET LOGIC LOGIC 0 sg13g2_dfrbpq_1
 
 vclk clk_source 0 0

@@ -1,5 +1,6 @@
 * sawrx 1010 pattern at 400 Mb/s, IN from VREF - 600 mV to VREF + 600 mV
 .include fixture.sp
+.include single_ended.sp
 
 .param vref=1.0
 .param interval=2.5n

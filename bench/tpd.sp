@@ -1,5 +1,6 @@
 * sawrx propagation delay at 100 mV overdrive about VREF
 .include fixture.sp
+.include single_ended.sp
 
 .param vref=1.0
 .param low={vref-0.1} high={vref+0.1}

@@ -1,5 +1,6 @@
 * sawrx wake-up from the zero-current power-down state, IN high on one receiver and low on another
 .include fixture.sp
+.include single_ended.sp
 
 .param vref=1.0
 .param low={vref-0.1} high={vref+0.1}
@@ -12,7 +13,7 @@ vdata data_source 0 pwl(0 {high} 105n {high} 105.1n {low})
 vquiet quiet_source 0 pwl(0 {low} 105n {low} 105.1n {high})
 rquiet quiet_source QUIETPAD 50
 xpadquiet 0 PADCORE 0 PADIO QUIETPAD INQUIET sg13g2_IOPadAnalog
-xquiet INQUIET VREF PD OUTQUIET VDDIO VDD 0 sawrx
+xquiet INQUIET INB VREF PD DIFF HYS1 HYS0 OUTQUIET VDDIO VDD 0 sawrx
 xcapturequiet QQUIET CLK OUTQUIET LOGIC LOGIC 0 sg13g2_dfrbpq_1
 
 vpd pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
