@@ -582,3 +582,79 @@ before the shifter and gain-stage sizing, unless the fix names a later run.
      - doc/swing.rst and doc/notes.rst were rewritten from runs with the
        kit diode.
      - doc/swing.rst
+
+Review of the modes
+-------------------
+
+The plan of the hysteresis and the differential input (doc/modes.rst) was
+reviewed before the circuits were committed, in a review kept apart from the
+design work. The reviewer ran scratch copies of the tpd and offset decks on
+the extracted pair and bias, with a resistor and capacitor standing in for
+the VREF switch and behavioural currents standing in for the small pairs.
+D4 to D6 were worked by hand. The fixes were then made in the circuit and
+checked with the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The small pairs' standing current (about 26 uA into PRE and into the
+       mirror diode for code 11) moved the trip by -10.7 mV at tt with no
+       hysteresis current at all, so code 11 tripped at +16.7 and -38.3 mV
+       and its delay reached 1.796 ns at slow, 105 C, VREF 0.8 V.
+     - high
+     - One side of each small pair feeds the mirror diode and the other
+       side is taken off it by an NMOS mirror of its own, so only the
+       difference reaches the load and nothing new sits on PRE. The centre
+       of every code now lies within 0.7 mV of code 00's.
+     - project rows hys_width and hys_tpd (benches hys and hystpd)
+   * - D2
+     - Code 11 leaves only 70 mV past the trip for a ±100 mV input, and the
+       delay with a purely differential 60 mV width was 1.456 ns at slow,
+       105 C, VREF 0.8 V.
+     - high
+     - The row stays at ±100 mV about VREF, as the mode is specified. The
+       feedback is taken from OUT through one minimum inverter, so OUT
+       carries about 0.4 fF more, and the small pairs' drains are on the
+       low-impedance mirror node. Code 11 reads 1.426 ns there on the
+       schematic of the new blocks.
+     - project row hys_tpd
+   * - D3
+     - A 300 ohm VREF switch let the gate kick by 13.0 mV on a rising edge,
+       and the vrefkick bench read VREF_HOLD, which hid it.
+     - medium
+     - The VREF switch is 80 um NMOS and 80 um PMOS, and vrefkick reads the
+       pair's gate behind the switch. The gate kick for a ±200 mV edge is
+       4.45 mV at fast, VREF 1.25 V (3.24 mV before, at VREF_HOLD).
+     - row vref_kick_gate, now on the gate
+   * - D4
+     - The plan's new drains put about 3 fF more on PRE, past the wiring
+       budget of the drawn macro, and the mirror node had no budget.
+     - medium
+     - No new device sits on PRE. The small pairs' drains and the NMOS take
+       device load the mirror node. Code 00 reads 1.285 ns at slow, 105 C,
+       VREF 0.8 V against 1.276 ns before, of which about 6 ps is the VREF
+       switch and 3 ps the mirror node.
+     - row tpd; the budget of the drawn macro is set again when the macro
+       is drawn
+   * - D5
+     - In power-down and without VDDIO, each small pair's source node and
+       its tail node sat between off devices.
+     - medium
+     - An NMOS on each pair's common node grounds it through the
+       degeneration while its code bit is low, which includes power-down,
+       and each tail node is pulled to VDDIO on PDHB.
+     - row pd_no_float, project row pd_current_modes
+   * - D6
+     - The mode circuits add about 100 devices to every top-level deck,
+       about 16 CPU-minutes more in CI, which then passes 30 minutes.
+     - low
+     - The new decks are short, and the run times of the final CI run are
+       in the bench table.
+     - CI run time

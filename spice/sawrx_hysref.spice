@@ -23,6 +23,11 @@ xha_n HA outa tap_low VSS sg13_lv_nmos w=0.5u l=0.13u
 xhb_p HB outb tap_high tap_high sg13_lv_pmos w=1u l=0.13u $ well on its tap for a lower threshold
 xhb_n HB outb tap_low VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* POWER-DOWN
+* With the foot open both taps rest at VDD, and HB would lie between two off
+* devices. An hv PMOS, whose gate can take PDHB, ties it to VDD.
+xhb_off HB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
+
 * WIRE LOADS
 xc_high tap_high VSS cparasitic c=2f
 xc_low tap_low VSS cparasitic c=2f

@@ -46,16 +46,16 @@ xhdecap hbias VDDIO cap_cmim w=5u l=5u $ about 40 fF against the pairs' edges
 xh1tail h1tail hbias VDDIO VDDIO sg13_hv_pmos w=7u l=0.5u $ about 2.5 dI a side for code 01
 xh1on h1common HYS0HB h1tail VDDIO sg13_hv_pmos w=2u l=0.5u $ HYS0 closes it
 xh1off h1common HYS0HB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ grounds the pair while HYS0 is low
-xh1r1 h1common h1feed VSS rppd w=1u l=79u $ half of R_d, 20.5 kohm
-xh1r2 h1common h1take VSS rppd w=1u l=79u $ half of R_d
+xh1r1 h1common h1feed VSS rppd w=1u l=71u $ half of R_d, 18.5 kohm
+xh1r2 h1common h1take VSS rppd w=1u l=71u $ half of R_d
 xh1feed mirror HB h1feed VDDIO sg13_hv_pmos w=8u l=0.5u ng=2 $ 2/gm about 30 kohm, near R_d
 xh1take hdio HA h1take VDDIO sg13_hv_pmos w=8u l=0.5u ng=2
 
 xh2tail h2tail hbias VDDIO VDDIO sg13_hv_pmos w=14u l=0.5u ng=2 $ twice the weight-1 tail
 xh2on h2common HYS1HB h2tail VDDIO sg13_hv_pmos w=4u l=0.5u ng=2 $ HYS1 closes it
 xh2off h2common HYS1HB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ grounds the pair while HYS1 is low
-xh2r1 h2common h2feed VSS rppd w=1u l=39.5u $ half of R_d
-xh2r2 h2common h2take VSS rppd w=1u l=39.5u $ half of R_d
+xh2r1 h2common h2feed VSS rppd w=1u l=36u $ half of R_d
+xh2r2 h2common h2take VSS rppd w=1u l=36u $ half of R_d
 xh2feed mirror HB h2feed VDDIO sg13_hv_pmos w=16u l=0.5u ng=4 $ twice the weight-1 device
 xh2take hdio HA h2take VDDIO sg13_hv_pmos w=16u l=0.5u ng=4
 
@@ -97,6 +97,7 @@ xoff_high high_gate PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ holds an idle node
 xoff_hbias hbias PDHB VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u $ holds an idle node
 xoff_h1tail h1tail PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
 xoff_h2tail h2tail PDHB VDDIO VDDIO sg13_hv_pmos w=0.5u l=0.5u $ holds an idle node
+xoff_hdio hdio PDH VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ holds an idle node
 
 * WIRING
 xc_tail tail VSS cparasitic c=5f
