@@ -31,6 +31,13 @@ xpair_well common VSS ddnwpsub w=17.1u l=27.1u $ pair's n-well junction, 463.4 u
 * for under a nanosecond. The size balances the two edges at +/-600 mV.
 xkick IN tail cap_cmim w=8.1u l=8.1u $ about 100 fF
 
+* In the differential mode INB kicks the tail node as IN does, in the
+* opposite direction, so the two kicks cancel and neither edge is favoured.
+* In the single-ended mode its plate is tied to VDDIO.
+xkickb INB kickb cap_cmim w=8.1u l=8.1u $ matches the IN kick
+xkickb_on kickb DIFFHB tail VDDIO sg13_hv_pmos w=10u l=0.45u ng=2 $ closed in the differential mode
+xkickb_off kickb DIFFH VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u $ holds the plate in the single-ended mode
+
 * HYSTERESIS PAIRS
 * Two small degenerated pairs, weights 1 and 2, whose gates sit a fixed share
 * of VDD apart. Each gives dV/(R_d + 2/gm), and both terms follow R of the
