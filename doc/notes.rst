@@ -742,6 +742,43 @@ Wake-up sequencer and flow
   cycles at 2500 ps and accepts 19. The pdpulse bench still times the first
   edge at 40 ns, earlier than RDY can rise.
 
+Hysteresis and differential input
+---------------------------------
+
+The runs of this section used the extracted pair and bias with the other
+blocks as schematics, in scratch copies of the offset, tpd and pdcurrent decks
+(``signoff sim`` on 2026-12-26). They are working runs and are not kept.
+
+- The first small pairs fed PRE from one side and the mirror diode from the
+  other. Their standing current raised the mirror diode's level against the
+  gain stage's fixed trip, so every code moved the centre of the loop (code
+  10 at tt tripped at -3.5 and -37.3 mV, centre -20.4 mV). One side now feeds
+  the mirror diode and the other is taken off it by an NMOS mirror of its
+  own, so only the difference reaches the load. The centres then sit within
+  0.7 mV of code 00's.
+- A first feedback drove both tap inverters from OUT, about 3 fF, and the
+  code 00 delay at slow, 105 C, VREF 0.8 V rose from 1.276 to 1.299 ns.
+  OUT now drives one minimum inverter, and the delay read 1.285 ns, of which
+  about 6 ps is the VREF switch and 3 ps the small pairs' drains on the
+  mirror node.
+- pd_no_float read 423 mV at fast, -40 C: with the divider's foot open both
+  taps rest at VDD, and HB lay between two off devices. After HB was held
+  to VDD, the take diode of the small pairs, which carries no current in
+  power-down, read 16.5 mV between histories. Both are now held, and the row
+  reads 2.4e-6 mV again.
+- With a 300 ohm VREF switch the pair's gate kicked by 13 mV (review finding
+  D3). The switch is 80 um a device, and the gate reads 4.45 mV at fast,
+  VREF 1.25 V for a ±200 mV edge.
+- In the differential mode at ±500 mV a leg about 1.25 V, the DCD read
+  12.3 % UI at slow, -40 C. The IN edge kicks the tail node and INB's does
+  not, so one edge was favoured. Without the kick it read 0.7 %, and with an
+  INB switch four times wider 9.4 %. INB now kicks the tail node through its
+  own 100 fF in the differential mode only, and the DCD reads 4.2 % there,
+  1.1 to 1.8 % at fast and 0.3 to 2.8 % at tt.
+- DC sweeps of a code with hysteresis stopped with "timestep too small" at
+  one sweep point, where the trip jumps. Raising the DC iteration limit
+  (``itl2=500``) let every sweep finish.
+
 Datasheet
 ---------
 
