@@ -772,9 +772,15 @@ blocks as schematics, in scratch copies of the offset, tpd and pdcurrent decks
 - In the differential mode at ±500 mV a leg about 1.25 V, the DCD read
   12.3 % UI at slow, -40 C. The IN edge kicks the tail node and INB's does
   not, so one edge was favoured. Without the kick it read 0.7 %, and with an
-  INB switch four times wider 9.4 %. INB now kicks the tail node through its
-  own 100 fF in the differential mode only, and the DCD reads 4.2 % there,
-  1.1 to 1.8 % at fast and 0.3 to 2.8 % at tt.
+  INB switch four times wider 9.4 %. A matching 100 fF kick from INB,
+  closed in the differential mode only, brought it to 4.2 % but added 43 to
+  104 ps to the differential delay at tt (INB then carried 100 fF more), and
+  the delay at ±50 mV a leg read 1.457 ns at slow, 105 C. The IN kick now
+  has a switch that opens in the differential mode, and the capacitor grew
+  from 100 to 110 fF for the switch's junction. The differential delay reads
+  1.410 ns there and the DCD at ±500 mV a leg 1.36 % at slow, -40 C. The
+  single-ended swing_dcd moved from 2.39 / 3.99 / 4.92 % UI (slow, typical,
+  fast, worst of each) to 4.58 / 2.31 / 3.78 %.
 - DC sweeps of a code with hysteresis stopped with "timestep too small" at
   one sweep point, where the trip jumps. Raising the DC iteration limit
   (``itl2=500``) let every sweep finish.

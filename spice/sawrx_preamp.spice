@@ -29,14 +29,12 @@ xpair_well common VSS ddnwpsub w=17.1u l=27.1u $ pair's n-well junction, 463.4 u
 * the tail node through this capacitor, and the cascodes pass the charge on to
 * the common node. On a falling edge the kick only holds back the tail current
 * for under a nanosecond. The size balances the two edges at +/-600 mV.
-xkick IN tail cap_cmim w=8.1u l=8.1u $ about 100 fF
-
-* In the differential mode INB kicks the tail node as IN does, in the
-* opposite direction, so the two kicks cancel and neither edge is favoured.
-* In the single-ended mode its plate is tied to VDDIO.
-xkickb INB kickb cap_cmim w=8.1u l=8.1u $ matches the IN kick
-xkickb_on kickb DIFFHB tail VDDIO sg13_hv_pmos w=10u l=0.45u ng=2 $ closed in the differential mode
-xkickb_off kickb DIFFH VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u $ holds the plate in the single-ended mode
+* In the differential mode the common node hardly moves, and a kick from IN
+* alone favoured one edge (12 % UI of DCD at +/-500 mV a leg), so the switch
+* opens and the plate is tied to VDDIO.
+xkick IN kick cap_cmim w=8.5u l=8.5u $ about 110 fF, 100 fF at the tail node past the switch's junction
+xkick_on kick DIFFH tail VDDIO sg13_hv_pmos w=10u l=0.45u ng=2 $ closed in the single-ended mode, 15 ps with the capacitor
+xkick_off kick DIFFHB VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u $ holds the plate in the differential mode
 
 * HYSTERESIS PAIRS
 * Two small degenerated pairs, weights 1 and 2, whose gates sit a fixed share
