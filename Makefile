@@ -87,6 +87,16 @@ agreement: layout model bench/model/prbs7.sp
 		status=$$?; cat build/agreement/agreement.txt; [ $$status -eq 0 ] || exit $$status; \
 		$(PYTHON) -m sawrx_meas.model --merge build/agreement/runs build/agreement
 
+# MODES
+.PHONY: modes
+
+# The corners' tables are joined only after every corner has run.
+modes: layout
+	@mkdir -p build/modes
+	signoff sim sweeps/modes.toml hys_transfer diff_overdrive --out build/modes/runs -j $(SWEEP_CORES) > build/modes/modes.txt; \
+		status=$$?; cat build/modes/modes.txt; [ $$status -eq 0 ] || exit $$status; \
+		$(PYTHON) -m sawrx_meas.modes merge build/modes/runs build/modes
+
 # LOGIC AND FLOW
 .PHONY: logic flow
 
@@ -101,12 +111,15 @@ PLOT_PYTHON ?= python3
 AGREEMENT ?= build/agreement
 RUN_LABEL ?= the signoff run in $(RUN)
 AGREEMENT_LABEL ?= the agreement run in $(AGREEMENT)
+MODES ?= build/modes
+MODES_LABEL ?= the modes run in $(MODES)
 
 .PHONY: datasheet
 
 datasheet:
 	@test -n "$(RUN)" || { echo "error: give RUN=FOLDER, the folder that holds sawrx/, sawrx_pair/ and sawrx_bias/ of a finished signoff run" >&2; exit 1; }
-	$(PLOT_PYTHON) doc/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --agreement $(AGREEMENT) --agreement-label "$(AGREEMENT_LABEL)"
+	$(PLOT_PYTHON) doc/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --agreement $(AGREEMENT) --agreement-label "$(AGREEMENT_LABEL)" \
+		--modes $(MODES) --modes-label "$(MODES_LABEL)"
 
 # CHECKS
 test:

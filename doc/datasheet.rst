@@ -11,7 +11,9 @@ single-ended input IN against the reference VREF at 400 Mb/s and drives one
 sg13g2 flip-flop input with 1.2 V logic. A PMOS preamplifier biased by a
 constant-gm reference sets the gain, so the input pair's gm follows an rppd
 resistor rather than VDDIO. A common-source stage, a level shifter to the
-1.2 V domain and a NOR with PD follow.
+1.2 V domain and a NOR with PD follow. Two modes can be set while the receiver
+is powered down: a differential mode, in which IN is compared against a second
+input INB, and a hysteresis of 20, 40 or 60 mV.
 
 Functions
 ---------
@@ -29,16 +31,19 @@ Functions
   GTL+ and SSTL-2 levels are received alike.
 - With VDDIO off and VDD up, OUT is held low and the receiver draws almost no
   VDD current.
-- The wake-up sequencer ``sawrx_wake`` drives PD from the core clock and
-  raises RDY once OUT can be trusted.
-
-A differential-input mode and programmable hysteresis are later work and are
-not in this version.
+- With HYS1 and HYS0, OUT rises when IN passes VREF + H/2 and falls when it
+  passes VREF - H/2, with H nominally 0, 20, 40 or 60 mV.
+- With DIFF high, IN is compared against INB and VREF plays no part.
+- The mode pins take effect as PD falls, so a mode is changed through a
+  power-down.
+- The wake-up sequencer ``sawrx_wake`` drives PD and the mode pins from the
+  core clock and raises RDY once OUT can be trusted.
 
 Pins
 ----
 
-The receiver is the subcircuit ``sawrx IN VREF PD OUT VDDIO VDD VSS``.
+The receiver is the subcircuit ``sawrx IN INB VREF PD DIFF HYS1 HYS0 OUT
+VDDIO VDD VSS``.
 
 .. list-table::
    :header-rows: 1
@@ -50,21 +55,31 @@ The receiver is the subcircuit ``sawrx IN VREF PD OUT VDDIO VDD VSS``.
    * - IN
      - input
      - VDDIO, analog
-     - data from the pad, behind the pad cell's secondary protection,
-       about 135 fF at the pin and 365 fF with the pad cell (tt, a scratch
-       AC run of the design review's large-swing round, extracted core)
+     - data from the pad, behind the pad cell's secondary protection
+   * - INB
+     - input
+     - VDDIO, analog
+     - second input from its own pad, compared with IN while DIFF is high
    * - VREF
      - input
      - VDDIO, analog
-     - reference, filtered inside the macro
+     - reference, filtered inside the macro, unused while DIFF is high
    * - PD
      - input
      - VDD logic
      - power-down, active high
+   * - DIFF
+     - input
+     - VDD logic
+     - high selects the differential mode, read only while PD is low
+   * - HYS1, HYS0
+     - input
+     - VDD logic
+     - hysteresis code, read only while PD is low
    * - OUT
      - output
      - VDD logic
-     - data, high when IN is above VREF, low whenever PD is high
+     - data, high when IN is above VREF (or INB), low whenever PD is high
    * - VDDIO
      - supply
      -
@@ -92,10 +107,13 @@ Operating conditions
      - 1.08 to 1.32 V
    * - VREF
      - 0.8 to 1.25 V
+   * - Common mode of IN and INB, DIFF high
+     - 0.8 to 1.25 V
    * - Temperature
      - -40 to 105 C
-   * - IN
-     - from a 50 ohm source with 100 ps edges, through sg13g2_IOPadAnalog
+   * - IN, INB
+     - each from a 50 ohm source with 100 ps edges, through its own
+       sg13g2_IOPadAnalog
    * - VREF source
      - 500 ohm in the testbenches, through sg13g2_IOPadAnalog, settled before
        PD falls
@@ -189,12 +207,24 @@ periods (|wake_time|) after PD falls.
    * - wake_req
      - input
      - asynchronous request, high asks for the receiver on
+   * - diff_req
+     - input
+     - asynchronous request, high asks for the differential mode
+   * - hys_req[1:0]
+     - input
+     - asynchronous request, the hysteresis code
    * - pd
      - output
      - to the PD pin of sawrx, high in reset and while wake_req is low
    * - rdy
      - output
      - OUT is valid, registered on clk
+   * - diff
+     - output
+     - to the DIFF pin of sawrx, changed only while pd is high
+   * - hys[1:0]
+     - output
+     - to HYS1 and HYS0 of sawrx, changed only while pd is high
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +238,16 @@ periods (|wake_time|) after PD falls.
      - |wake_cycles| clock periods, |wake_time|
    * - wake_req falls
      - PD rises and RDY falls together on the third rising clock edge
+   * - diff_req or hys_req changes while the receiver is on
+     - once the request has held for one cycle after its synchroniser, PD
+       rises and RDY falls together, diff and hys change on the next edge
+       and PD falls on the edge after that
+   * - diff_req or hys_req changes while wake_req is low
+     - diff and hys follow once the request has held for one cycle after its
+       synchroniser, and PD stays high
    * - rst_n falls
-     - PD rises and RDY falls at once, without a clock
+     - PD rises and RDY falls at once, without a clock, and diff and hys
+       return to 0
 
 WAKE_CYCLES and CLOCK_PERIOD_PS (2500 by default) are parameters of the
 module. Elaboration stops with an error when their product lies outside
@@ -218,6 +256,144 @@ the low end and the specification's wake-up time at the high end. The pdpulse
 bench times the first input edge 40 ns after PD falls, earlier than RDY can
 rise. A clock
 other than 400 MHz needs both set.
+
+Modes
+-----
+
+Three pins set the mode. With all three low the receiver is the single-ended
+one that the rest of this datasheet describes, and every mode rests there while
+PD is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DIFF
+     - HYS1, HYS0
+     - Comparison
+     - Hysteresis width
+   * - 0
+     - 00
+     - IN against VREF
+     - none (the default, also held in power-down)
+   * - 0
+     - 01, 10, 11
+     - IN against VREF
+     - 20, 40 and 60 mV
+   * - 1
+     - 00
+     - IN against INB, VREF unused
+     - none
+   * - 1
+     - 01, 10, 11
+     - IN against INB, VREF unused
+     - 20, 40 and 60 mV on IN - INB, not measured in this mode
+
+Hysteresis
+~~~~~~~~~~
+
+OUT rises when IN passes VREF + H/2 and falls when it passes VREF - H/2. Two
+small PMOS pairs beside the input pair steer a current difference into the
+preamp's mirror, with its sign set by OUT through one small inverter. Their
+current comes from the bias core and their degeneration is rppd, so the width
+follows the input pair's gm over the corners. Code 00 opens both tails, and the
+small pairs then carry no current.
+
+Over the corners, -40 and 105 C and VREF 0.8 and 1.25 V, the widths of codes
+01, 10 and 11 are within |hys_width_worst| of 20, 40 and 60 mV
+(|hys_width_where|), and code 00 is at most |hys_off_worst| wide
+(|hys_off_where|). Mismatch spreads the width of code 10 by |hys_sigma_worst|
+(|hys_sigma_where|). With code 11 the delay at 100 mV about VREF is at most
+|hys_tpd_worst| (|hys_tpd_where|), and a 10 ns input edge carrying 15 mV of
+noise gives |hys_noise_worst| extra OUT edges.
+
+The transfer curves below come from one DC sweep of IN at each corner of the
+table above, each at its own temperature, up and down for every code in turn
+in steps of 0.25 mV, so each trip is read to within 0.25 mV (``make modes``).
+The table gives each code's width and, in parentheses, its rising and falling
+trip about VREF.
+
+.. include:: datasheet_modes.rst
+   :start-after: .. hysteresis begins
+   :end-before: .. hysteresis ends
+
+Differential input
+~~~~~~~~~~~~~~~~~~
+
+With DIFF high, a transmission gate connects the pair's second gate to INB in
+place of the filtered VREF, and OUT is high when IN is above INB. IN has no
+switch, so its path is that of the single-ended mode. INB kicks the tail node
+through its own 100 fF as IN does, in the opposite direction, so the two kicks
+cancel and neither edge is favoured at large differential swings. VREF stays
+on its filter, and the differential benches hold it at 0 V to show that it
+plays no part.
+
+With IN and INB 50 mV either side of a common mode of 0.8 or 1.25 V, the delay
+from their crossing at the pads is at most |diff_tpd_worst| (|diff_tpd_where|).
+At 100 mV a leg the duty-cycle distortion is at most |diff_dcd_worst|
+(|diff_dcd_where|), and one pass of PRBS-5 gives |diff_function_worst| wrong
+bits at the flip-flop.
+
+In the single-ended mode INB sees the open switch and its kick capacitor,
+whose far plate is then held at VDDIO. With INB toggling 200 mV either side of
+VREF at 400 Mb/s, OUT shows |inb_quiet_edges_worst| extra edges, and the edges
+of a 100 mV IN pattern move by at most |inb_quiet_shift_worst|
+(|inb_quiet_shift_where|).
+
+The plot below steps IN - INB through 20, 50, 100, 200 and 400 mV in one
+transient at each corner and its own temperature, one 30 ns period per step,
+each leg moving by half of it about 0.8 V (``make modes``). Each step starts
+from the rest level of the step before.
+
+.. include:: datasheet_modes.rst
+   :start-after: .. differential begins
+   :end-before: .. differential ends
+
+Changing the mode
+~~~~~~~~~~~~~~~~~
+
+The mode pins are read only while PD is low. Each pin has its own level-up,
+set from the pin and not PD, so while PD is high every mode rests in the
+default (single-ended, code 00) whatever the pins do, and the receiver takes
+the pins as PD falls. A pin that changes while PD is low takes effect at once,
+with no wake-up behind it, so the mode pins must be held while PD is low and a
+mode is changed through a power-down. ``sawrx_wake`` does this:
+
+1. A new request on diff_req or hys_req is synchronised and taken once it has
+   held for one clock cycle.
+2. RDY falls and PD rises on the same clock edge.
+3. DIFF, HYS1 and HYS0 change on the next edge, while PD is high.
+4. PD falls on the edge after that, and the receiver wakes in the new mode.
+5. RDY rises |wake_cycles| clock periods after PD falls, as after any
+   power-down.
+
+In the differential mode with code 11, OUT is settled and correct at most
+|wake_modes_worst| after PD falls (|wake_modes_where|). With DIFF, HYS1 and
+HYS0 high in power-down the receiver draws at most |pd_current_modes_worst|
+(|pd_current_modes_where|), the same as with the pins low, because the mode
+latches rest in their default.
+
+The modes are defined without either supply:
+
+- Without VDD, a weak always-on pull from VDDIO holds every mode latch in the
+  default, and PD's level-up rests in power-down.
+- Without VDDIO, every hv node of the mode circuits is at VSS. Both selector
+  gates and the hysteresis divider's foot switch are open, and the small pairs
+  carry no current. OUT is held low as described under I/O supply off.
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+The capacitance bench reads each pin's capacitance at 1 MHz from an AC source
+on that pin alone, at the macro's pins without the pad cells. The receiver is
+awake with code 00, VREF and INB at 1.0 V and IN 100 mV above them, so OUT is
+high in both modes. VREF carries the 9.6 pF filter in both modes. INB carries
+its 100 fF kick capacitor in both modes and gains the selector switch and the
+tail node in the differential mode. The DC current into VREF is leakage only,
+at most |vref_leakage_worst| (|vref_leakage_where|).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. capacitance begins
+   :end-before: .. capacitance ends
 
 Specification rows
 ------------------
@@ -318,15 +494,18 @@ Behavioural model
 
 ``model/sawrx.va`` is a continuous-time Verilog-A model of the receiver for
 system simulation, compiled by OpenVAF. Its ports are those of the
-subcircuit, in the order ``in vref pd out vddio vdd vss``, and its defaults
-are the fit at tt. The model bench refits it at every corner from the
-transistors, fitting each edge's delay at 50 and 500 mV, and judges it
-against them on delay at 100, 300 and 600 mV, on the DJ of a PRBS at 500 mV
-about VREF, on gm over VDDIO and on offset (rows model_tpd, model_tpd_300,
-model_tpd_600, model_dj_500, model_gm and model_offset above), at -40 and
-105 C. The model carries the tail-node kick through its own tail node and
-cascode, so its rising delay falls with the swing as the transistors' does.
-It draws no supply current and has no noise.
+subcircuit, in the order ``in inb vref pd diff hys1 hys0 out vddio vdd vss``,
+and its defaults are the fit at tt. The model bench refits it at every
+corner from the transistors, fitting each edge's delay at 50 and 500 mV and
+each code's hysteresis width, and judges it against them on delay at 100, 300
+and 600 mV, on the DJ of a PRBS at 500 mV about VREF, on gm over VDDIO, on
+offset, on the hysteresis widths and on the differential delay (rows
+model_tpd, model_tpd_300, model_tpd_600, model_dj_500, model_gm,
+model_offset, model_hys_width and model_diff_tpd above), at -40 and 105 C.
+The model carries the tail-node kick through its own tail node and cascode,
+so its rising delay falls with the swing as the transistors' does. Like the
+circuit, it takes the mode pins as PD falls. It draws no supply current and
+has no noise.
 
 Area
 ----
@@ -358,8 +537,9 @@ area.
      - |mim_area| of MIM
      -
      - not drawn, |mim_count| cap_cmim of |mim_capacitance| in all
-   * - sawrx_pdlvl, the rest of sawrx_preamp, sawrx_gain, sawrx_lshift,
-       sawrx_outbuf, the filter's resistor
+   * - sawrx_pdlvl, the rest of sawrx_preamp (with the selector switches and
+       the small pairs), sawrx_gain, sawrx_lshift, sawrx_outbuf, the three
+       sawrx_modelvl, sawrx_hysref, the filter's resistor
      - |rest_area|
      -
      - not drawn, estimated from the schematics

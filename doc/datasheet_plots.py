@@ -126,5 +126,44 @@ def dcd(points, corners, source):
     return finish(figure, source)
 
 
+def hysteresis(rows, corners, source):
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.6), sharex=True, sharey=True)
+    for axis, code in zip(axes.flat, ("00", "01", "10", "11")):
+        for corner in corners:
+            for direction, style in (("up", "-"), ("down", "--")):
+                found = series(rows, "corner", "overdrive_mv", "out_v", code=code, direction=direction).get(corner)
+                if found:
+                    axis.plot(*found, style, color=colour(corner), linewidth=1,
+                              label=corner if direction == "up" else None)
+        axis.set_title(f"code {code}", fontsize=9)
+        axis.grid(True, alpha=0.3)
+    for axis in axes[-1]:
+        axis.set_xlabel("IN - VREF (mV)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("OUT (V)")
+    axes[0][0].legend(fontsize=7, loc="center left")
+    return finish(figure, source)
+
+
+def differential(rows, corners, source):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), sharey=True)
+    for axis, edge in zip(axes, ("rise", "fall")):
+        for corner in corners:
+            found = series(rows, "corner", "overdrive_mv", "delay_ns", edge=edge).get(corner)
+            if found:
+                axis.plot(*found, "-o", color=colour(corner), markersize=3, label=corner)
+        axis.set_xscale("log")
+        axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axis.set_xticks(sorted({row["overdrive_mv"] for row in rows}))
+        axis.set_title(f"{edge}, IN - INB edge")
+        axis.set_xlabel("IN - INB overdrive (mV)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("delay (ns)")
+    axes[0].legend(fontsize=8)
+    return finish(figure, source)
+
+
 def draw(kind, data, corners, source, **options):
-    return {"delay": delay, "gm": gm, "wake": wake, "eye": eye, "dcd": dcd}[kind](data, corners, source, **options)
+    return {"delay": delay, "gm": gm, "wake": wake, "eye": eye, "dcd": dcd, "hysteresis": hysteresis,
+            "differential": differential}[kind](data, corners, source, **options)

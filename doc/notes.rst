@@ -782,8 +782,10 @@ blocks as schematics, in scratch copies of the offset, tpd and pdcurrent decks
   single-ended swing_dcd moved from 2.39 / 3.99 / 4.92 % UI (slow, typical,
   fast, worst of each) to 4.58 / 2.31 / 3.78 %.
 - DC sweeps of a code with hysteresis stopped with "timestep too small" at
-  one sweep point, where the trip jumps. Raising the DC iteration limit
-  (``itl2=500``) let every sweep finish.
+  one sweep point, where the trip jumps. Raising the DC iteration limit let
+  every sweep finish: 500 in the width runs, 1000 in the transfer curves of
+  ``make modes``, where 500 still stopped at slow, -40 C on code 10. The hys
+  bench reads the widths from slow transient ramps instead.
 
 Datasheet
 ---------

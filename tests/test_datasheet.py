@@ -30,7 +30,7 @@ def rows_of(runs, name):
 def test_rows_of_the_run():
     runs = datasheet.read_runs(CASE / "run", CASE)
     rows = rows_of(runs, "sawrx")
-    assert list(rows) == ["tpd", "dcd", "dcd_800", "model_tpd", "vref_kick"]
+    assert list(rows) == ["tpd", "dcd", "dcd_800", "model_tpd", "vref_kick", "vref_leakage"]
     assert rows["tpd"]["worst"] == "1.25 ns"
     assert rows["tpd"]["limit"] == "at most 1.5 ns"
     assert rows["tpd"]["where"] == "slow, 105 C, VREF 0.8 V"
@@ -130,9 +130,40 @@ def test_rows_file_substitutes_the_run():
     assert "     - missed, stretch" in text
 
 
+def test_capacitance_table_of_each_pin_and_mode():
+    runs = datasheet.read_runs(CASE / "run", CASE)
+    figures = datasheet.capacitance_figures(CASE / "run" / "sawrx", ["tt", "slow"])
+    assert figures["slow"]["inb_ff_differential"] == pytest.approx(132)
+    text = datasheet.capacitance_text(figures, runs["sawrx"], "test run")
+    lines = text.splitlines()
+    inb = lines.index("   * - INB")
+    assert lines[inb + 1:inb + 9] == ["     - single-ended", "     - 10 fF", "     - 11 fF",
+                                      "   * - INB", "     - differential", "     - 120 fF", "     - 132 fF",
+                                      "   * - VREF"]
+    assert "     - 9.80 pF" in lines and "     - 10.78 pF" in lines
+    current = lines.index("   * - VREF, DC current into the pin")
+    assert lines[current + 1:current + 4] == ["     - single-ended", "     - -0.05 pA", "     - -0.055 pA"]
+    assert "at tt (25 C), slow (-40 C) on the extracted core, from test run." in text
+
+
+def test_rows_file_without_a_capacitance_bench_says_so():
+    runs = datasheet.read_runs(CASE / "run", CASE)
+    areas = ({"sawrx_gain": 100.0}, 18.16, 948.931, 22500.0)
+    text = datasheet.rows_file(runs, "test run", [], (2, 400.0, 0.6e-12), (40, 2.5), areas)
+    assert ".. capacitance begins\n\nThe run holds no capacitance bench" in text
+
+
 def test_generate_writes_the_rows_file(case, tmp_path):
     out = tmp_path / "out"
     assert datasheet.main(["--run", str(case / "run"), "--label", "test run", "--out", str(out), "--no-plots"], case) == 0
+    assert [path.name for path in out.iterdir()] == ["datasheet_rows.rst"]
+    assert "   * - INB\n     - differential\n     - 120 fF\n" in (out / "datasheet_rows.rst").read_text()
+
+
+def test_generate_reads_the_modes_run(case, tmp_path):
+    out = tmp_path / "out"
+    arguments = ["--run", str(case / "run"), "--modes", str(case / "modes"), "--out", str(out), "--no-plots"]
+    assert datasheet.main(arguments, case) == 0
     assert [path.name for path in out.iterdir()] == ["datasheet_rows.rst"]
 
 
@@ -156,6 +187,10 @@ def garble(path, old, new):
     lambda run: garble(run / "sawrx" / "report.json", "{", "{{"),
     lambda run: garble(run / "sawrx_pair" / "report.json", "sawrx_pair.area_um2", "sawrx_pair.size"),
     lambda run: garble(run / "sawrx_bias" / "report.json", '"lvs"', '"lvs_old"'),
+    lambda run: (run / "sawrx" / "spec" / "capacitance" / "slow" / "run.log").unlink(),
+    lambda run: garble(run / "sawrx" / "spec" / "capacitance" / "tt" / "run.log", "inb_ff_differential = 120",
+                       "inb_ff_differential = n/a"),
+    lambda run: garble(run / "sawrx" / "spec" / "capacitance" / "tt" / "run.log", "vref_ua_single", "vref_single"),
 ])
 def test_damaged_run_fails_and_writes_nothing(case, tmp_path, capsys, damage):
     damage(case / "run")
@@ -244,6 +279,17 @@ def test_area_estimate_scales_the_device_area_by_the_drawn_cells():
     assert estimates["sawrx_lshift"] == pytest.approx(0.13 * ratio)
 
 
+def test_area_estimate_counts_each_instance_of_a_mode_block(case):
+    (case / "spice" / "sawrx_modelvl.spice").write_text(
+        ".subckt sawrx_modelvl M PD MH MHB VDDIO VDD VSS\nxmna latch set VSS VSS sg13_hv_nmos w=10u l=0.5u\n.ends\n")
+    top = case / "spice" / "sawrx.spice"
+    garble(top, ".ends sawrx", "xdifflevel DIFF PD DH DHB VDDIO VDD VSS sawrx_modelvl\n"
+                               "xhys1level HYS1 PD H1 H1B VDDIO VDD VSS sawrx_modelvl $ code bit\n.ends sawrx")
+    estimates, ratio = datasheet.area_estimate(case, {"sawrx_pair": 768.0, "sawrx_bias": 5158.3168})
+    assert estimates["sawrx_modelvl"] == pytest.approx(2 * 5 * ratio)
+    assert "sawrx_hysref" not in estimates
+
+
 def test_area_estimate_fails_on_a_schematic_without_sizes(case):
     garble(case / "spice" / "sawrx_gain.spice", "w=10u ", "")
     with pytest.raises(MeasureError):
@@ -257,3 +303,66 @@ def test_printed_figure_reads_the_flow_log_and_fails_without_it(case):
     (case / "run" / "sawrx" / "spec" / "flow" / "tt" / "command.log").unlink()
     with pytest.raises(MeasureError):
         datasheet.printed_figure(case / "run" / "sawrx", "flow", "cell_area_um2")
+
+
+# MODES
+
+def test_modes_tables_and_the_cells_they_ran_extracted():
+    tables, extracted = datasheet.read_modes(CASE / "modes", ["tt", "slow"])
+    assert extracted == ["sawrx_bias", "sawrx_pair"]
+    rising = datasheet.series(tables["diff_overdrive"], "corner", "overdrive_mv", "delay_ns", edge="rise")
+    assert rising["slow"] == ([20.0, 100.0, 400.0], [1.25, 0.85, 0.775])
+    down = datasheet.series(tables["hys_transfer"], "corner", "overdrive_mv", "out_v", code="11", direction="down")
+    assert down["tt"] == ([-50.0, -30.0, -29.75, 50.0], [0.0, 0.0, 1.2, 1.2])
+
+
+def test_modes_file_gives_the_widths_and_names_the_run():
+    tables, extracted = datasheet.read_modes(CASE / "modes", ["tt", "slow"])
+    text = datasheet.modes_file("test modes run", tables, ["tt", "slow"], extracted)
+    assert text.startswith(".. Generated by doc/datasheet.py from test modes run.")
+    assert ".. figure:: img/sawrx_hysteresis.png" in text and ".. figure:: img/sawrx_diff_delay.png" in text
+    assert ("on transistors, with sawrx\\_bias and sawrx\\_pair extracted and the other blocks as schematics, "
+            "from test modes run.") in text
+    lines = text.splitlines()
+    code = lines.index("   * - 01")
+    assert lines[code + 1:code + 4] == ["     - 20 mV", "     - 20.0 mV (+10.0, -10.0)", "     - 20.0 mV (+11.0, -9.0)"]
+
+
+def test_modes_file_without_a_run_says_so():
+    text = datasheet.modes_file(None)
+    assert "given no modes run" in text.splitlines()[0]
+    assert "Hysteresis transfer curve at VREF 0.8 V is not plotted, because no modes run was given" in text
+    assert "Differential delay against overdrive is not plotted" in text
+    assert ".. differential begins" in text and ".. hysteresis ends" in text
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("hys_trips.csv", "tt,01,", "tt,02,"),
+    ("hys_trips.csv", "slow,11,31,-29,60\n", ""),
+    ("hys_trips.csv", "slow,10,", "slow,01,"),
+    ("hys_transfer.csv", "tt,10,up,19.75,0", "tt,10,up,60,0"),
+    ("hys_transfer.csv", "tt,00,down,", "tt,00,across,"),
+    ("hys_transfer.csv", "tt,11,down,", "tt,11,up,"),
+    ("hys_transfer.csv", "out_v", "out"),
+    ("diff_overdrive.csv", "slow,400,fall", "ff,400,fall"),
+    ("diff_overdrive.csv", "slow,400,fall", "slow,100,fall"),
+    ("diff_overdrive.csv", "tt,20,rise,1", "tt,20,rise,fast"),
+    ("diff_overdrive.csv", "\nslow,", "\nnone,"),
+])
+def test_garbled_modes_fail(case, file, old, new):
+    path = case / "modes" / file
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasureError):
+        datasheet.read_modes(case / "modes", ["tt", "slow"])
+
+
+@pytest.mark.parametrize("missing", ["hys_transfer.csv", "diff_overdrive.csv", "runs/netlists"])
+def test_missing_modes_input_stops_the_generator(case, tmp_path, capsys, missing):
+    path = case / "modes" / missing
+    shutil.rmtree(path) if path.is_dir() else path.unlink()
+    out = tmp_path / "out"
+    arguments = ["--run", str(case / "run"), "--modes", str(case / "modes"), "--out", str(out), "--no-plots"]
+    assert datasheet.main(arguments, case) == 1
+    assert missing.split("/")[-1] in capsys.readouterr().err
+    assert not out.exists()
