@@ -31,10 +31,13 @@ $(TYPICAL): sim-%: stimulus layout model
 		echo $$? > build/sim/$*.status
 
 # GENERATED STIMULUS
-stimulus: bench/prbs5.sp
+stimulus: bench/prbs5.sp bench/hysnoise_pattern.sp
 
 bench/prbs5.sp: sawrx_meas/prbs.py
 	$(PYTHON) -m sawrx_meas.prbs --pwl $@
+
+bench/hysnoise_pattern.sp: sawrx_meas/edges.py
+	$(PYTHON) -m sawrx_meas.edges --pwl $@
 
 # LAYOUT
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))

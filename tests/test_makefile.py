@@ -28,7 +28,8 @@ echo "row ${bench}_row, met: 1 (at most 2) at tt"
 
 def copy_project(folder):
     """The Makefile and the sources that its layout, model and stimulus targets read."""
-    for name in ["Makefile", "signoff/sawrx.toml", "model/sawrx.va", "sawrx_meas/eye.py", "sawrx_meas/prbs.py"]:
+    for name in ["Makefile", "signoff/sawrx.toml", "model/sawrx.va", "sawrx_meas/eye.py", "sawrx_meas/prbs.py",
+                 "sawrx_meas/edges.py"]:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     shutil.copytree(ROOT / "layout", folder / "layout", ignore=shutil.ignore_patterns("__pycache__"))
@@ -54,7 +55,7 @@ def make(folder, *arguments, fail_bench="", fake=False):
 def build_outputs(folder):
     """Stands in for make layout, model and stimulus, with every output newer than its sources."""
     outputs = ["build/layout/sawrx_pair.gds", "build/layout/sawrx_bias.gds", "build/model/sawrx.osdi",
-               "bench/prbs5.sp", "bench/model/prbs7.sp"]
+               "bench/prbs5.sp", "bench/hysnoise_pattern.sp", "bench/model/prbs7.sp"]
     later = time.time() + 60
     for name in outputs:
         path = folder / name
@@ -78,7 +79,7 @@ def test_every_bench_builds_layout_model_and_stimulus_first(tmp_path, bench):
     assert f"signoff/sawrx.toml {bench} --corner tt" in lines[run]
     before = "\n".join(lines[:run])
     for step in ["layout/draw.py sawrx_pair", "layout/draw.py sawrx_bias", "openvaf model/sawrx.va",
-                 "sawrx_meas.prbs --pwl", "sawrx_meas.eye --pwl"]:
+                 "sawrx_meas.prbs --pwl", "sawrx_meas.edges --pwl", "sawrx_meas.eye --pwl"]:
         assert step in before, f"sim-{bench} does not run {step} first"
 
 
