@@ -5,16 +5,16 @@
 // on 2026-12-26, with the extracted pair and bias and the other blocks as schematics.
 // The model bench fits them again at every corner.
 
-module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
-    inout in, vref, pd, out, vddio, vdd, vss;
-    electrical in, vref, pd, out, vddio, vdd, vss;
-    electrical tail_node, common, pre, gain, bias;
+module sawrx_model(in, inb, vref, pd, diff, hys1, hys0, out, vddio, vdd, vss);
+    inout in, inb, vref, pd, diff, hys1, hys0, out, vddio, vdd, vss;
+    electrical in, inb, vref, pd, diff, hys1, hys0, out, vddio, vdd, vss;
+    electrical tail_node, common, pre, gain, bias, reference;
 
     // PREAMP
-    parameter real gm_nominal = 696.231e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
-    parameter real gm_slope = 0.0123929;                            // share of gm per volt of VDDIO, tt fit
+    parameter real gm_nominal = 696.206e-6 from (0:inf);            // S at VDDIO 3.3 V, tt fit
+    parameter real gm_slope = 0.0125537;                            // share of gm per volt of VDDIO, tt fit
     parameter real input_offset = -0.545187e-3;                     // V of IN - VREF at the trip, tt fit
-    parameter real tail_current = 156.462e-6 from (0:inf);          // A, the preamp tail, tt fit
+    parameter real tail_current = 156.255e-6 from (0:inf);          // A, the preamp tail, tt fit
     parameter real common_capacitance = 100e-15 from (0:inf);       // F on the pair's common source, extracted and well
     parameter real kick_capacitance = 100e-15 from [0:inf);         // F from IN to the tail node, the drawn capacitor
     parameter real tail_capacitance = 200e-15 from (0:inf);         // F on the tail node, cascode gates and source drains
@@ -23,8 +23,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     parameter real pair_knee = 40e-3 from (0:inf);                  // V, weak-inversion knee of the pair and the cascode
     parameter real common_leak = 1e-9 from (0:inf);                 // S, holds the common and tail nodes in power-down
     parameter real preamp_resistance = 100e3 from (0:inf);          // ohm
-    parameter real rise_capacitance = 142.035e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
-    parameter real fall_capacitance = 142.877e-15 from (0:inf);     // F on PRE while OUT falls, tt fit
+    parameter real rise_capacitance = 134.639e-15 from (0:inf);     // F on PRE while OUT rises, tt fit
+    parameter real fall_capacitance = 142.82e-15 from (0:inf);      // F on PRE while OUT falls, tt fit
     parameter real window = 0.3 from (0:inf);                       // V, full width of the PRE clamp
     parameter real clamp_conductance = 10e-3 from (0:inf);          // S beyond the window
     parameter real clamp_knee = 10e-3 from (0:inf);                 // V
@@ -32,8 +32,8 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     // GAIN STAGE
     parameter real gain_knee = 20e-3 from (0:inf);                  // V of PRE for tanh(1)
     parameter real gain_overdrive = 3.0 from (1:inf);               // target level, in units of the stage clamp
-    parameter real rise_time_constant = 2.3359e-9  from (0:inf);    // s, tt fit
-    parameter real fall_time_constant = 2.46681e-9 from (0:inf);    // s, tt fit
+    parameter real rise_time_constant = 2.45972e-9  from (0:inf);   // s, tt fit
+    parameter real fall_time_constant = 2.50254e-9 from (0:inf);    // s, tt fit
     parameter real stage_clamp = 100.0 from (0:inf);                // clamp slope against the pole's
     parameter real edge_knee = 0.05 from (0:inf);
 
@@ -42,11 +42,18 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
     parameter real output_resistance = 1e3 from (0:inf);            // ohm into the flip-flop input
 
     // POWER-DOWN AND WAKE-UP
-    parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD about VDD/2
-    parameter real wake_time_constant = 11.111e-9  from (0:inf);    // s, tt fit
+    parameter real pd_knee = 30e-3 from (0:inf);                    // V of PD and the mode pins about VDD/2
+    parameter real wake_time_constant = 11.1893e-9  from (0:inf);   // s, tt fit
 
-    real supply, enable, gm, beta, tail, cascode, in_overdrive, vref_overdrive, in_current, vref_current, drive, half, clamp, charging, capacitance;
+    // MODES
+    parameter real hysteresis_01 = 20.8e-3 from [0:inf);            // V of width for code 01, tt fit
+    parameter real hysteresis_10 = 40.8e-3 from [0:inf);            // V of width for code 10, tt fit
+    parameter real hysteresis_11 = 51.0e-3 from [0:inf);            // V of width for code 11, tt fit
+    parameter real selector_time_constant = 170e-12 from (0:inf);   // s, INB's path to the pair's gate, set at tt and 1.25 V
+
+    real supply, enable, gm, beta, tail, cascode, in_overdrive, reference_overdrive, in_current, reference_current, drive, half, clamp, charging, capacitance;
     real target, rising, time_constant, stop, level;
+    real differential, code_high, code_low, width, state;
 
     analog function real softplus;
         input x;
@@ -67,6 +74,19 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
         I(bias) <+ (V(bias) - enable)/wake_time_constant;
         I(bias) <+ ddt(V(bias));
 
+        // MODES
+        // The level-ups pass a mode pin only while PD is low, and the receiver
+        // rests in its default mode while PD is high.
+        differential = enable*0.5*(1.0 + tanh((V(diff, vss) - 0.5*supply)/pd_knee));
+        code_high = 0.5*(1.0 + tanh((V(hys1, vss) - 0.5*supply)/pd_knee));
+        code_low = 0.5*(1.0 + tanh((V(hys0, vss) - 0.5*supply)/pd_knee));
+        width = enable*(hysteresis_01*(1.0 - code_high)*code_low + hysteresis_10*code_high*(1.0 - code_low)
+                + hysteresis_11*code_high*code_low);
+
+        // REFERENCE SELECTOR
+        I(reference) <+ V(reference) - (1.0 - differential)*V(vref) - differential*V(inb);
+        I(reference) <+ selector_time_constant*ddt(V(reference));
+
         // TAIL AND CASCODE
         // IN kicks the tail node through kick_capacitance. The cascode is a
         // square law of the node's rise above its rest (zero here), so it passes
@@ -84,17 +104,20 @@ module sawrx_model(in, vref, pd, out, vddio, vdd, vss);
         // the kick sets how that wait moves with swing.
         gm = gm_nominal*(1.0 + gm_slope*(V(vddio, vss) - 3.3));
         beta = gm*gm/tail_current;
-        in_overdrive = pair_knee*softplus((V(common) - V(in) + input_offset - threshold)/pair_knee);
-        vref_overdrive = pair_knee*softplus((V(common) - V(vref) - threshold)/pair_knee);
+        // The hysteresis moves IN's trip by half the width against the output
+        // state, as the side currents that follow OUT do.
+        state = tanh(V(gain)/output_knee);
+        in_overdrive = pair_knee*softplus((V(common) - V(in) - 0.5*width*state + input_offset - threshold)/pair_knee);
+        reference_overdrive = pair_knee*softplus((V(common) - V(reference) - threshold)/pair_knee);
         in_current = 0.5*beta*in_overdrive*in_overdrive;
-        vref_current = 0.5*beta*vref_overdrive*vref_overdrive;
-        I(common) <+ (in_current + vref_current + common_leak*V(common, vref) - cascode)/common_capacitance;
+        reference_current = 0.5*beta*reference_overdrive*reference_overdrive;
+        I(common) <+ (in_current + reference_current + common_leak*V(common, reference) - cascode)/common_capacitance;
         I(common) <+ ddt(V(common));
 
         // PREAMP
         // While the bias is low the stage is pulled to its low side, as the
         // power-down switches hold PRE at the level that means OUT low.
-        drive = vref_current - in_current - (1.0 - V(bias))*tail_current;
+        drive = reference_current - in_current - (1.0 - V(bias))*tail_current;
         half = 0.5*window;
         clamp = clamp_conductance*clamp_knee*(softplus((V(pre) - half)/clamp_knee)
                 - softplus((-V(pre) - half)/clamp_knee));

@@ -15,7 +15,7 @@ RESET = "bench/logic/sawrx_wake_reset.sv"
 DECK = "bench/logic/logic.sp"
 MODEL = "model/sawrx.va"
 
-BENCH_FIGURES = ["failures", "bits", "wakes", "wake_ns", "settle_ns"]
+BENCH_FIGURES = ["failures", "bits", "wakes", "wake_ns", "settle_ns", "mode_changes", "probes"]
 RESET_FIGURES = ["unknown_outputs", "samples", "reset_failures", "resets"]
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
@@ -108,7 +108,8 @@ def main(argv=None):
 
     # A reset that waits for a clock edge fails the testbench's row.
     figures["failures"] += figures["reset_failures"]
-    names = ["failures", "unknown_outputs", "reset_failures", "bits", "wakes", "wake_ns", "settle_ns"]
+    names = ["failures", "unknown_outputs", "reset_failures", "bits", "wakes", "wake_ns", "settle_ns", "mode_changes",
+             "probes"]
     report({name: figures[name] for name in names})
     return 0
 

@@ -31,6 +31,20 @@ TAIL_STEP = 0.4
 EYE_TRACES = 60
 SETTLE = 20e-9
 
+# MODES
+PINS = "IN INB VREF PD DIFF HYS1 HYS0 OUT VDDIO VDD 0"
+HYSTERESIS_CODES = ("01", "10", "11")
+# Each span holds a width 25 % over nominal with 5 mV of offset. OUT jumps at each trip, so the step sets the
+# resolution of every trip.
+HYSTERESIS_SPAN = {"01": 30e-3, "10": 45e-3, "11": 60e-3}
+HYSTERESIS_STEP = 0.2e-3
+HYSTERESIS_CHANGE = 20  # index steps from one code to the next
+# A DC step onto a trip can fail to converge even with gmin stepping (code 11 at tt once), and the same sweep on a
+# grid moved by half a step then ran.
+HYSTERESIS_SHIFTS = (0.0, 0.1e-3)
+DIFFERENTIAL_COMMON = 0.8
+DIFFERENTIAL_LEG = 0.05
+
 # STARTING POINT OF THE FIT
 START = {"rise_capacitance": 0.2e-12, "fall_capacitance": 0.2e-12,
          "rise_time_constant": 2.5e-9, "fall_time_constant": 2.5e-9}
@@ -58,16 +72,31 @@ class Corner:
             raise MeasureError("SIGNOFF_CORNER is not set")
 
 
-def fixture(model):
-    """The test fixture of bench/fixture.sp with its includes dropped, around transistors or the model."""
-    lines = [line for line in (ROOT / "bench" / "fixture.sp").read_text().splitlines()
-             if not line.lower().startswith(".include")]
+def dut(model):
+    return f"Nrx {PINS} rxmodel" if model else f"xdut {PINS} sawrx"
+
+
+def bench_lines(name):
+    path = ROOT / "bench" / name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"bench/{name}: {error.strerror}") from None
+    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+def fixture(model, mode="single_ended.sp"):
+    """The test fixture of bench/fixture.sp and the mode's own lines (bench/single_ended.sp or bench/inb_pad.sp),
+    with their includes dropped, around transistors or the model."""
+    lines = bench_lines("fixture.sp")
     receivers = [index for index, line in enumerate(lines) if line.split()[:1] == ["xdut"]]
     if len(receivers) != 1:
         raise MeasureError(f"bench/fixture.sp holds {len(receivers)} xdut lines, one expected")
+    if lines[receivers[0]].split() != dut(False).split():
+        raise MeasureError(f"bench/fixture.sp: the receiver is {lines[receivers[0]]!r}, not {dut(False)!r}")
     if model:
-        lines[receivers[0]] = "Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel"
-    return "\n".join(lines)
+        lines[receivers[0]] = dut(True)
+    return "\n".join(lines + bench_lines(mode))
 
 
 def receiver(parameters):
@@ -78,12 +107,13 @@ def receiver(parameters):
     return "\n".join([".model rxmodel sawrx_model"] + words)
 
 
-def simulate(corner, template, name, parameters=None, fields=None):
+def simulate(corner, template, name, parameters=None, fields=None, mode="single_ended.sp"):
     """Write a deck from a template in bench/model, run it, and return ngspice's output."""
     text = (TEMPLATES / template).read_text()
     values = {"HEADER": corner.files["SIGNOFF_HEADER"], "NETLIST": corner.files["SIGNOFF_NETLIST"],
-              "ROOT": ROOT, "VREF": VREF, "WAVES": f"{name}.txt",
-              "RECEIVER": receiver(parameters), "FIXTURE": fixture(parameters is not None)}
+              "ROOT": ROOT, "VREF": VREF, "VDD": corner.vdd, "WAVES": f"{name}.txt",
+              "RECEIVER": receiver(parameters), "FIXTURE": fixture(parameters is not None, mode),
+              "DUT": dut(parameters is not None)}
     values.update(fields or {})
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
@@ -283,8 +313,115 @@ def measured_model_gm(corner, parameters, trip):
 
 def offset(corner, parameters=None):
     name = f"{'model' if parameters else 'transistor'}_offset"
-    dut = "Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel" if parameters else "xdut IN VREF PD OUT VDDIO VDD 0 sawrx"
-    return printed(simulate(corner, "offset.sp", name, parameters, {"DUT": dut}), ["offset_mv"], name)["offset_mv"] * 1e-3
+    return printed(simulate(corner, "offset.sp", name, parameters), ["offset_mv"], name)["offset_mv"] * 1e-3
+
+
+def hysteresis_pattern(vdd, spans=HYSTERESIS_SPAN, step=HYSTERESIS_STEP, change=HYSTERESIS_CHANGE, shift=0.0):
+    """The hys deck's sources against the sweep index, and each sweep's code, direction and index range.
+
+    IN - VREF runs up and down over each code's span in steps of step, every level moved by shift. Between two codes
+    IN moves down to the next span while the pins change, so OUT stays low. Returns ({"SOURCES": lines, "STOP": last
+    index}, segments), each segment being (code, "up" or "down", first index, last index).
+    """
+    overdrive, pins, segments = [], {"1": [], "0": []}, []
+    index = 0
+    for number, code in enumerate(HYSTERESIS_CODES):
+        span = spans[code]
+        count = round(2 * span / step)
+        if number:
+            overdrive.append((index + change, -span))
+            for bit, level in zip("10", code):
+                pins[bit].append((index + change // 4, pins[bit][-1][1]))
+                pins[bit].append((index + 3 * change // 4, int(level) * vdd))
+            index += change
+        else:
+            overdrive.append((index, -span))
+            for bit, level in zip("10", code):
+                pins[bit].append((index, int(level) * vdd))
+        overdrive += [(index + count, span), (index + 2 * count, -span)]
+        segments += [(code, "up", index, index + count), (code, "down", index + count, index + 2 * count)]
+        index += 2 * count
+
+    def source(name, nodes, points):
+        words = ", ".join(f"{position}, {level:.6g}" for position, level in points)
+        return f"{name} {nodes} v = pwl(v(sweep), {words})"
+
+    overdrive = [(position, level + shift) for position, level in overdrive]
+    lines = [source("bin", "IN VREF", overdrive), source("bhys1", "HYS1 0", pins["1"]),
+             source("bhys0", "HYS0 0", pins["0"])]
+    return {"SOURCES": "\n".join(lines), "STOP": index}, segments
+
+
+def hysteresis_trips(columns, segments, half):
+    """IN - VREF where OUT crosses half in each sweep, {"up_01": V, "down_01": V, ...}, from the hys deck's columns
+    "v-sweep" (the index), "overdrive" and "v(out)". Each sweep must cross exactly once, in its own direction."""
+    trips = {}
+    for code, direction, first, last in segments:
+        kept = [index for index, position in enumerate(columns["v-sweep"]) if first <= position <= last]
+        if len(kept) < 2:
+            raise MeasureError(f"code {code}: no samples of the {direction} sweep")
+        overdrive = [columns["overdrive"][index] for index in kept]
+        out = [columns["v(out)"][index] for index in kept]
+        sign = 1 if direction == "up" else -1
+        found = crossings(overdrive, out, half, sign)
+        if not found:
+            raise MeasureError(f"code {code}: OUT never {'rises' if sign > 0 else 'falls'} on the {direction} sweep")
+        if len(found) > 1 or crossings(overdrive, out, half, -sign):
+            raise MeasureError(f"code {code}: OUT crosses VDD/2 more than once on the {direction} sweep")
+        trips[f"{direction}_{code}"] = found[0]
+    return trips
+
+
+def hysteresis_widths(trips):
+    """{code: (width, centre)} in V from the trips {"up_01": V, "down_01": V, ...}.
+
+    The up sweep's trip must lie above the down sweep's, or the code shows no hysteresis.
+    """
+    widths = {}
+    for code in HYSTERESIS_CODES:
+        up, down = trips[f"up_{code}"], trips[f"down_{code}"]
+        if up <= down:
+            raise MeasureError(f"code {code}: OUT rises at {up * 1e3:.3g} mV and falls at {down * 1e3:.3g} mV, "
+                               "so it shows no hysteresis")
+        widths[code] = (up - down, (up + down) / 2)
+    return widths
+
+
+def hysteresis(corner, parameters=None, shifts=HYSTERESIS_SHIFTS):
+    """Each code's width and centre from DC sweeps of IN up and down, {code: (width, centre)} in V.
+
+    A sweep that ngspice loses at a trip is run again on a grid moved by part of a step, and the last failure stands.
+    """
+    name = f"{'model' if parameters else 'transistor'}_hys"
+    for number, shift in enumerate(shifts):
+        fields, segments = hysteresis_pattern(corner.vdd, shift=shift)
+        try:
+            simulate(corner, "hys.sp", name, parameters, fields)
+            break
+        except MeasureError:
+            if number == len(shifts) - 1:
+                raise
+    columns = read_columns(corner.folder / f"{name}.txt", ["v-sweep", "overdrive", "v(out)"])
+    return hysteresis_widths(hysteresis_trips(columns, segments, corner.vdd / 2))
+
+
+def differential_pattern(common=DIFFERENTIAL_COMMON, leg=DIFFERENTIAL_LEG):
+    """The sources of IN and INB, moving apart by leg about common, with the tpd deck's timing."""
+    low, high = common - leg, common + leg
+    edges = [(0, low), (10e-9, low), (10.1e-9, high), (20e-9, high), (20.1e-9, low)]
+    words = " ".join(f"{moment * 1e9:.4g}n {level:.6g}" for moment, level in edges)
+    opposite = " ".join(f"{moment * 1e9:.4g}n {2 * common - level:.6g}" for moment, level in edges)
+    return {"DATA": f"vdata data_source 0 pwl({words})", "INB": f"vinb inb_source 0 pwl({opposite})",
+            "COMMON": f"{common:.6g}"}
+
+
+def differential_delays(corner, parameters=None):
+    """Each edge's delay in the differential mode, from the pads' crossing to OUT at VDD/2, {"rise": s, ...}."""
+    name = f"{'model' if parameters else 'transistor'}_diff"
+    simulate(corner, "diff.sp", name, parameters, differential_pattern(), mode="inb_pad.sp")
+    columns = read_columns(corner.folder / f"{name}.txt", ["time", "v(inpad)", "v(inbpad)", "v(out)"])
+    difference = [data - complement for data, complement in zip(columns["v(inpad)"], columns["v(inbpad)"])]
+    return edge_delays(columns["time"], difference, columns["v(out)"], 0.0, corner.vdd / 2)
 
 
 def wake_run(corner, name, parameters=None):
@@ -311,6 +448,8 @@ def transistor_figures(corner):
     for edge, delays in stepped_delays(corner).items():
         transistor["delays"][edge].update(delays)
     transistor["wake_waves"], transistor["wake"] = wake_run(corner, "transistor_wake")
+    transistor["hysteresis"] = hysteresis(corner)
+    transistor["differential"] = differential_delays(corner)
     return transistor
 
 
@@ -319,6 +458,8 @@ def fit_parameters(corner, transistor):
     gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
     parameters = {"gm_nominal": gm_nominal, "gm_slope": gm_slope, "input_offset": transistor["offset"],
                   "tail_current": transistor["tail"], "wake_time_constant": WAKE_START}
+    for code, (width, _) in transistor["hysteresis"].items():
+        parameters[f"hysteresis_{code}"] = width
     parameters.update(START)
     fitted = {edge: {overdrive: transistor["delays"][edge][overdrive] for overdrive in FITTED_OVERDRIVES}
               for edge in fit.EDGES}
@@ -340,6 +481,8 @@ def fit_model(corner):
     model = {"delays": stepped_delays(corner, parameters), "runs": runs, "offset": offset(corner, parameters)}
     model["gm"] = measured_model_gm(corner, parameters, model["offset"])
     model["wake_waves"], model["wake"] = wake_run(corner, "model_wake", parameters)
+    model["hysteresis"] = hysteresis(corner, parameters)
+    model["differential"] = differential_delays(corner, parameters)
     return transistor, parameters, model
 
 
@@ -373,6 +516,16 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
         result[f"transistor_gm_{round(supply * 10)}_us"] = gm * 1e6
         result[f"model_gm_{round(supply * 10)}_us"] = model["gm"][supply] * 1e6
     result["gm_difference_pct"] = max(abs(model["gm"][supply] / gm - 1) * 100 for supply, gm in transistor["gm"].items())
+    for code in HYSTERESIS_CODES:
+        result[f"transistor_hys_{code}_mv"] = transistor["hysteresis"][code][0] * 1e3
+        result[f"model_hys_{code}_mv"] = model["hysteresis"][code][0] * 1e3
+    result["hys_width_difference_mv"] = max(abs(model["hysteresis"][code][0] - transistor["hysteresis"][code][0])
+                                            for code in HYSTERESIS_CODES) * 1e3
+    for edge in fit.EDGES:
+        result[f"transistor_diff_{edge}_ns"] = transistor["differential"][edge] * 1e9
+        result[f"model_diff_{edge}_ns"] = model["differential"][edge] * 1e9
+    result["diff_tpd_error_pct"] = max(abs(model["differential"][edge] / transistor["differential"][edge] - 1) * 100
+                                       for edge in fit.EDGES)
     if corner.name == "tt":
         result["default_drift_pct"] = default_drift(parameters, defaults() if typed is None else typed)
     swing = round(LARGE_SWING * 1e3)

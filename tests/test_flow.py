@@ -59,3 +59,15 @@ def test_bad_area_report_fails(name, capsys):
                  "--report", str(CASES / name), str(CASES / "sta_slow.log")]
     assert flow.main(arguments) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_sdc_bounds_every_asynchronous_input():
+    rtl = (ROOT / "rtl/sawrx_wake.sv").read_text()
+    inputs = set(re.findall(r"^\s*input\s+logic\s+(?:\[[^\]]*\]\s+)?(\w+)", rtl, re.MULTILINE)) - {"clk"}
+    assert inputs == {"rst_n", "wake_req", "diff_req", "hys_req"}
+    sdc = (ROOT / "flow/sawrx_wake.sdc").read_text()
+    for command in ("set_input_delay", "set_max_delay", "set_false_path -hold"):
+        lines = [line for line in sdc.splitlines() if line.startswith(command)]
+        assert len(lines) == 1, command
+        ports = set(re.search(r"get_ports \{([^}]*)\}", lines[0])[1].replace("[*]", "").split())
+        assert ports == inputs, command

@@ -11,13 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "logic"
 NAMES = ["failures", "bits", "wakes", "wake_ns"]
 SUMMARY = {"failures": 2, "bits": 176, "wakes": 3, "wake_ns": 80}
+PASSING = {"failures": 0, "bits": 198, "wakes": 8, "wake_ns": 80, "mode_changes": 6, "probes": 6}
 
 # RTL slips
 EARLY = ("COUNT_BITS'(WAKE_CYCLES - 1)", "COUNT_BITS'(WAKE_CYCLES - 2)")
-RDY_KEPT = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n            count <= '0;\n        end else begin",
-            "            pd    <= 1'b1;\n            count <= '0;\n        end else begin")
-RDY_UNRESET = ("            pd    <= 1'b1;\n            rdy   <= 1'b0;\n            count <= '0;\n        end else if",
-               "            pd    <= 1'b1;\n            count <= '0;\n        end else if")
+RDY_KEPT = ("            rdy   <= 1'b0;\n            count <= '0;\n            if (pd",
+            "            count <= '0;\n            if (pd")
+RDY_UNRESET = ("            rdy   <= 1'b0;\n            count <= '0;\n            diff",
+               "            count <= '0;\n            diff")
+MODE_UNRESET = ("            diff  <= 1'b0;\n            hys   <= 2'b00;\n", "")
+MODE_WITH_PD_LOW = ("            if (pd && mode_change)", "            if (mode_change)")
+MODE_IGNORED = ("end else if (!request || mode_change) begin", "end else if (!request) begin")
+HYS_SWAPPED = ("{diff, hys} <= mode_held;", "{diff, hys[0], hys[1]} <= mode_held;")
 SHORT_WAKE = ("COUNT_BITS'(WAKE_CYCLES - 1)", "COUNT_BITS'(2)")
 PD_RELEASED = ("        if (!reset_n) begin\n            pd    <= 1'b1;", "        if (!reset_n) begin\n            pd    <= 1'b0;")
 RESET_ON_CLOCK = ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)",
@@ -25,15 +30,16 @@ RESET_ON_CLOCK = ("    always_ff @(posedge clk or negedge rst_n)\n        if (!r
 NO_SYNC = ("assign request = request_sync[1];", "assign request = wake_req;")
 
 
-def project(folder, slip=None):
-    """A copy of the RTL, the testbench and the model in folder, with one RTL slip."""
+def project(folder, slip=None, model_slip=None):
+    """A copy of the RTL, the testbench and the model in folder, with one RTL slip or one slip of the model."""
     for name in ["rtl", "bench/logic", "model"]:
         shutil.copytree(ROOT / name, folder / name)
-    if slip:
-        path = folder / logic.RTL
-        text = path.read_text()
-        assert text.count(slip[0]) == 1
-        path.write_text(text.replace(*slip))
+    for change, name in ((slip, logic.RTL), (model_slip, logic.MODEL)):
+        if change:
+            path = folder / name
+            text = path.read_text()
+            assert text.count(change[0]) == 1
+            path.write_text(text.replace(*change))
     run = folder / "run"
     run.mkdir()
     return folder, run
@@ -63,16 +69,52 @@ def test_missing_garbled_or_doubled_figures_fail(text):
         logic.read_figures(text, NAMES, "summary")
 
 
+def summary(run, name):
+    return logic.read_figures((run / "logic_bench.txt").read_text(), [name], "summary")[name]
+
+
 def test_sequencer_passes_its_testbench(tmp_path):
     figures = logic.bench(*project(tmp_path), 120)
-    assert {name: figures[name] for name in NAMES} == {"failures": 0, "bits": 176, "wakes": 3, "wake_ns": 80}
+    assert {name: figures[name] for name in PASSING} == PASSING
     assert 0 < figures["settle_ns"] < 46.5
 
 
 def test_rdy_one_cycle_early_is_caught(tmp_path):
     figures = logic.bench(*project(tmp_path, EARLY), 120)
-    assert figures["failures"] == 3
+    assert figures["failures"] == 8
     assert figures["wake_ns"] == 77.5
+
+
+def test_mode_change_while_pd_is_low_is_caught(tmp_path):
+    root, run = project(tmp_path, MODE_WITH_PD_LOW)
+    assert logic.bench(root, run, 120)["failures"] > 0
+    assert summary(run, "mode_with_pd_low") == 5
+
+
+def test_mode_applied_without_a_power_down_is_caught(tmp_path):
+    root, run = project(tmp_path, MODE_IGNORED)
+    assert logic.bench(root, run, 120)["failures"] > 0
+    assert summary(run, "wrong_mode") > 0
+    assert summary(run, "mode_latency") > 0
+
+
+def test_swapped_hysteresis_bits_are_caught(tmp_path):
+    root, run = project(tmp_path, HYS_SWAPPED)
+    assert logic.bench(root, run, 120)["failures"] > 0
+    assert summary(run, "wrong_mode") > 0
+
+
+def test_model_without_hysteresis_is_caught(tmp_path):
+    root, run = project(tmp_path, model_slip=("hysteresis_11*code_high*code_low", "0.0*code_high*code_low"))
+    assert logic.bench(root, run, 120)["failures"] == 2
+    assert summary(run, "wrong_hysteresis") == 2
+
+
+def test_model_that_ignores_inb_is_caught(tmp_path):
+    # Only the differential probe with code 11 tells INB from VREF, because the data swing about VREF on both inputs.
+    root, run = project(tmp_path, model_slip=("differential*V(inb)", "differential*V(vref)"))
+    assert logic.bench(root, run, 120)["failures"] == 2
+    assert summary(run, "wrong_hysteresis") == 2
 
 
 def test_rdy_left_high_at_power_down_is_caught(tmp_path):
@@ -100,6 +142,10 @@ def test_reset_test_catches_an_unreset_output(tmp_path):
     assert logic.reset_test(*project(tmp_path, RDY_UNRESET), 60)["unknown_outputs"] > 0
 
 
+def test_reset_test_catches_unreset_mode_pins(tmp_path):
+    assert logic.reset_test(*project(tmp_path, MODE_UNRESET), 60)["unknown_outputs"] > 0
+
+
 def test_reset_test_passes_every_reset(tmp_path):
     figures = logic.reset_test(*project(tmp_path), 60)
     assert figures["reset_failures"] == 0
@@ -114,14 +160,14 @@ def test_reset_that_waits_for_a_clock_is_caught(tmp_path):
 
 def test_missing_request_synchroniser_is_caught(tmp_path):
     root, run = project(tmp_path, NO_SYNC)
-    assert logic.bench(root, run, 120)["failures"] == 4
-    latency = logic.read_figures((run / "logic_bench.txt").read_text(), ["wrong_latency"], "summary")
-    assert latency["wrong_latency"] == 4
+    assert logic.bench(root, run, 120)["failures"] == 6
+    assert summary(run, "wrong_latency") == 6
 
 
 def test_reset_failures_count_as_testbench_failures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "run_folder", lambda: tmp_path)
-    monkeypatch.setattr(logic, "bench", lambda *_: {"failures": 1, "bits": 176, "wakes": 3, "wake_ns": 80, "settle_ns": 7.5})
+    monkeypatch.setattr(logic, "bench", lambda *_: {"failures": 1, "bits": 176, "wakes": 3, "wake_ns": 80, "settle_ns": 7.5,
+                                                     "mode_changes": 6, "probes": 6})
     monkeypatch.setattr(logic, "reset_test", lambda *_: {"unknown_outputs": 0, "samples": 11869, "reset_failures": 2, "resets": 22})
     assert logic.main(["--root", str(ROOT)]) == 0
     lines = capsys.readouterr().out.splitlines()

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from helpers import square
+from helpers import square, write_columns
 from sawrx_meas import model
 from sawrx_meas.waves import MeasureError
 
@@ -46,10 +46,31 @@ def test_fixture_puts_the_model_in_place_of_the_receiver():
     transistors = model.fixture(model=False)
     behavioural = model.fixture(model=True)
     assert ".include" not in transistors.lower()
-    assert "xdut IN VREF PD OUT VDDIO VDD 0 sawrx" in transistors
+    assert "xdut IN INB VREF PD DIFF HYS1 HYS0 OUT VDDIO VDD 0 sawrx" in transistors
     assert "xdut" not in behavioural
-    assert "Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel" in behavioural
+    assert "Nrx IN INB VREF PD DIFF HYS1 HYS0 OUT VDDIO VDD 0 rxmodel" in behavioural
     assert transistors.count("sg13g2_IOPadAnalog") == behavioural.count("sg13g2_IOPadAnalog") == 2
+    assert "vreference ref_source" in transistors
+
+
+def test_fixture_puts_inb_behind_its_own_pad_in_the_differential_mode():
+    differential = model.fixture(model=True, mode="inb_pad.sp")
+    assert differential.count("sg13g2_IOPadAnalog") == 3
+    assert "inb_source" in differential
+    assert "vreference ref_source" not in differential
+
+
+def test_fixture_fails_on_an_old_receiver_line_or_a_missing_mode(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "fixture.sp").write_text("xdut IN VREF PD OUT VDDIO VDD 0 sawrx\n")
+    (tmp_path / "bench" / "single_ended.sp").write_text("vdiff diff_source 0 0\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="not 'xdut IN INB"):
+        model.fixture(model=True)
+    (tmp_path / "bench" / "fixture.sp").write_text(model.dut(False) + "\n")
+    assert model.fixture(model=True).splitlines() == [model.dut(True), "vdiff diff_source 0 0"]
+    with pytest.raises(MeasureError, match="inb_pad.sp"):
+        model.fixture(model=True, mode="inb_pad.sp")
 
 
 def test_receiver_lines():
@@ -200,16 +221,22 @@ def test_stepped_table_fails_on_a_missing_period():
 
 # FIGURES
 
+HYSTERESIS = {"01": (20e-3, -1e-3), "10": (40e-3, -1e-3), "11": (60e-3, -1e-3)}
+DIFFERENTIAL = {"rise": 1.0e-9, "fall": 1.1e-9}
+
+
 def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 690e-6)):
     delays = {edge: {0.05: 1.2e-9, 0.1: 1.0e-9, 0.2: 0.85e-9, 0.3: 0.8e-9, 0.4: 0.82e-9, 0.6: 0.9e-9}
               for edge in ("rise", "fall")}
     transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3, "wake": 7.8e-9,
-                  "tail": 160e-6, "swing_eye": {"dj_ui": 0.05}}
+                  "tail": 160e-6, "swing_eye": {"dj_ui": 0.05}, "hysteresis": dict(HYSTERESIS),
+                  "differential": dict(DIFFERENTIAL)}
     model_delays = {edge: {overdrive: delays[edge][overdrive] for overdrive in model.STEPPED_OVERDRIVES}
                     for edge in delays}
     model_delays["rise"][0.3], model_delays["fall"][0.3] = rise_300, fall_300
     measured = {"delays": model_delays, "gm": dict(zip((3.0, 3.3, 3.6), model_gm)), "offset": model_offset,
-                "wake": 7.8e-9, "runs": 5, "swing_eye": {"dj_ui": 0.02}}
+                "wake": 7.8e-9, "runs": 5, "swing_eye": {"dj_ui": 0.02}, "hysteresis": dict(HYSTERESIS),
+                "differential": dict(DIFFERENTIAL)}
     return transistor, measured
 
 
@@ -298,7 +325,7 @@ def test_fit_parameters_solves_the_fitted_overdrives_and_keeps_the_drawn_kick(mo
     delays = synthetic_delays(None, model.FITTED_OVERDRIVES, true)
     delays["rise"][0.6] = delays["fall"][0.6] = 1.0
     transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3,
-                  "tail": 156e-6, "wake": 7.8e-9}
+                  "tail": 156e-6, "wake": 7.8e-9, "hysteresis": {"01": (21e-3, 0), "10": (39e-3, 0), "11": (62e-3, 0)}}
     asked = set()
 
     def delay_table(corner, overdrives, parameters=None):
@@ -313,6 +340,7 @@ def test_fit_parameters_solves_the_fitted_overdrives_and_keeps_the_drawn_kick(mo
         assert parameters[key] == pytest.approx(value, rel=0.02)
     assert parameters["wake_time_constant"] == pytest.approx(7.8e-9 / 1.7, rel=0.01)
     assert parameters["tail_current"] == 156e-6
+    assert (parameters["hysteresis_01"], parameters["hysteresis_10"], parameters["hysteresis_11"]) == (21e-3, 39e-3, 62e-3)
     assert not {"kick_capacitance", "common_capacitance", "tail_capacitance"} & set(parameters)
     assert runs <= 16
 
@@ -329,3 +357,201 @@ def test_gm_sweep_keeps_two_points_whatever_the_rounding():
         points = [low + index * step for index in range(4) if low + index * step <= high]
         assert len(points) == 2, trip
         assert (points[0] + points[1]) / 2 == pytest.approx(trip, abs=1e-6)
+
+
+# MODES
+
+def pwl_points(line):
+    """(index, level) pairs of a B-source line written as v = pwl(v(sweep), x0, y0, ...)."""
+    words = [float(word) for word in line[line.index("v(sweep),") + 9:line.rindex(")")].split(",")]
+    return list(zip(words[0::2], words[1::2]))
+
+
+def level_at(points, position):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= position <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (position - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def test_hysteresis_pattern_sweeps_each_code_up_and_down_with_its_own_pins():
+    fields, segments = model.hysteresis_pattern(1.08, spans={"01": 30e-3, "10": 45e-3, "11": 60e-3}, step=0.5e-3)
+    sources = {line.split()[0]: pwl_points(line) for line in fields["SOURCES"].splitlines()}
+    assert [line.split()[1:3] for line in fields["SOURCES"].splitlines()] == [["IN", "VREF"], ["HYS1", "0"], ["HYS0", "0"]]
+    assert [(code, direction) for code, direction, _, _ in segments] == [
+        ("01", "up"), ("01", "down"), ("10", "up"), ("10", "down"), ("11", "up"), ("11", "down")]
+    assert fields["STOP"] == segments[-1][3]
+    for code, direction, first, last in segments:
+        span = {"01": 30e-3, "10": 45e-3, "11": 60e-3}[code]
+        start, stop = (-span, span) if direction == "up" else (span, -span)
+        assert level_at(sources["bin"], first) == pytest.approx(start)
+        assert level_at(sources["bin"], last) == pytest.approx(stop)
+        assert (last - first) * 0.5e-3 == pytest.approx(2 * span)
+        for position in range(first, last + 1):
+            assert level_at(sources["bhys1"], position) == pytest.approx(1.08 * int(code[0]))
+            assert level_at(sources["bhys0"], position) == pytest.approx(1.08 * int(code[1]))
+
+
+def hysteresis_columns(trips, vdd=1.2, step=0.2e-3):
+    """The hys deck's columns for a comparator whose trips are {"up_01": V, "down_01": V, ...}."""
+    fields, segments = model.hysteresis_pattern(vdd, step=step)
+    overdrive_points = pwl_points(fields["SOURCES"].splitlines()[0])
+    columns = {"v-sweep": [], "overdrive": [], "v(out)": []}
+    high = False
+    for position in range(fields["STOP"] + 1):
+        overdrive = level_at(overdrive_points, position)
+        code = next((code for code, _, first, last in segments if first <= position <= last), None)
+        if code and overdrive >= trips[f"up_{code}"]:
+            high = True
+        elif code and overdrive <= trips[f"down_{code}"]:
+            high = False
+        columns["v-sweep"].append(float(position))
+        columns["overdrive"].append(overdrive)
+        columns["v(out)"].append(vdd if high else 0.0)
+    return columns, segments
+
+
+TRIPS = {"up_01": 9.03e-3, "down_01": -11.07e-3, "up_10": 19.51e-3, "down_10": -20.49e-3,
+         "up_11": 31.3e-3, "down_11": -27.1e-3}
+
+
+def test_hysteresis_trips_and_widths_of_a_known_comparator():
+    columns, segments = hysteresis_columns(TRIPS)
+    trips = model.hysteresis_trips(columns, segments, 0.6)
+    for name, value in TRIPS.items():
+        assert trips[name] == pytest.approx(value, abs=0.2e-3)
+    widths = model.hysteresis_widths(trips)
+    assert widths["01"][0] == pytest.approx(20.1e-3, abs=0.3e-3)
+    assert widths["11"][0] == pytest.approx(58.4e-3, abs=0.3e-3)
+    assert widths["11"][1] == pytest.approx(2.1e-3, abs=0.2e-3)
+
+
+def test_hysteresis_trips_keep_the_codes_apart():
+    swapped = dict(TRIPS, up_01=TRIPS["up_10"], down_01=TRIPS["down_10"], up_10=TRIPS["up_01"], down_10=TRIPS["down_01"])
+    columns, segments = hysteresis_columns(swapped)
+    widths = model.hysteresis_widths(model.hysteresis_trips(columns, segments, 0.6))
+    assert widths["01"][0] == pytest.approx(40e-3, abs=0.3e-3)
+    assert widths["10"][0] == pytest.approx(20.1e-3, abs=0.3e-3)
+
+
+def test_hysteresis_trips_fail_when_out_never_moves():
+    columns, segments = hysteresis_columns(dict(TRIPS, up_10=0.1))
+    with pytest.raises(MeasureError, match="code 10: OUT never rises"):
+        model.hysteresis_trips(columns, segments, 0.6)
+
+
+def test_hysteresis_trips_fail_on_a_chattering_out():
+    columns, segments = hysteresis_columns(TRIPS)
+    _, _, first, last = segments[0]
+    middle = (first + last) // 2
+    columns["v(out)"][middle - 20:middle - 10] = [1.2] * 10
+    with pytest.raises(MeasureError, match="more than once"):
+        model.hysteresis_trips(columns, segments, 0.6)
+
+
+def test_hysteresis_widths_fail_without_hysteresis():
+    with pytest.raises(MeasureError, match="no hysteresis"):
+        model.hysteresis_widths(dict(TRIPS, up_10=-21e-3))
+
+
+def test_hysteresis_reads_the_deck_columns(tmp_path, monkeypatch):
+    columns, _ = hysteresis_columns(TRIPS, vdd=1.32)
+    corner = type("Corner", (), {"name": "fast", "vdd": 1.32, "folder": tmp_path})()
+
+    def simulate(corner, template, name, parameters=None, fields=None):
+        assert template == "hys.sp" and "bhys1 HYS1 0" in fields["SOURCES"]
+        write_columns(tmp_path / f"{name}.txt", ["v-sweep", "overdrive", "v(OUT)"],
+                      [columns["v-sweep"], columns["overdrive"], columns["v(out)"]])
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    assert model.hysteresis(corner)["10"][0] == pytest.approx(40e-3, abs=0.3e-3)
+    monkeypatch.setattr(model, "simulate", lambda *arguments, **keywords: None)
+    (tmp_path / "transistor_hys.txt").write_text("v-sweep overdrive\n0 1\n1 2\n")
+    with pytest.raises(MeasureError, match="no column v\\(out\\)"):
+        model.hysteresis(corner)
+
+
+def test_differential_pattern_moves_in_and_inb_apart_about_the_common_mode():
+    fields = model.differential_pattern(common=0.8, leg=0.05)
+    data = fields["DATA"][fields["DATA"].index("(") + 1:-1].split()
+    complement = fields["INB"][fields["INB"].index("(") + 1:-1].split()
+    assert fields["DATA"].startswith("vdata data_source 0 pwl(") and fields["INB"].startswith("vinb inb_source 0 pwl(")
+    assert data[0::2] == complement[0::2]
+    levels = [(float(a), float(b)) for a, b in zip(data[1::2], complement[1::2])]
+    assert levels[0] == (pytest.approx(0.75), pytest.approx(0.85))
+    assert levels[2] == (pytest.approx(0.85), pytest.approx(0.75))
+    assert all(a + b == pytest.approx(1.6) for a, b in levels)
+
+
+def test_differential_delays_are_timed_from_the_pads_crossing(tmp_path, monkeypatch):
+    # IN rises from 10.0 to 10.1 ns and INB falls from 10.04 to 10.14 ns, so they cross at 10.07 ns.
+    time, data = square([(10e-9, False), (10e-9, True), (10e-9, False)], step=10e-12, swing=0.1, edge=100e-12)
+    data = [0.75 + value for value in data]
+    shifted = [0.0] * 4 + data[:-4]
+    complement = [1.6 - value for value in shifted]
+    complement[:4] = [0.85] * 4
+    # OUT rises 1.0 ns and falls 1.2 ns after the crossings at 10.07 and 20.07 ns.
+    _, out = square([(11.07e-9, False), (10.2e-9, True), (8.73e-9, False)], step=10e-12, swing=1.2, edge=0)
+    length = min(len(time), len(out))
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
+
+    def simulate(corner, template, name, parameters=None, fields=None, mode=None):
+        assert (template, mode) == ("diff.sp", "inb_pad.sp")
+        write_columns(tmp_path / f"{name}.txt", ["time", "v(INPAD)", "v(INBPAD)", "v(OUT)"],
+                      [time[:length], data[:length], complement[:length], out[:length]])
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    delays = model.differential_delays(corner)
+    assert delays["rise"] == pytest.approx(1.0e-9, abs=15e-12)
+    assert delays["fall"] == pytest.approx(1.2e-9, abs=15e-12)
+
+
+@pytest.mark.parametrize("model_widths, worst", [((20.5e-3, 41.5e-3, 60e-3), 1.5), ((21.5e-3, 40e-3, 59.3e-3), 1.5)])
+def test_figures_take_the_worst_hysteresis_width_in_either_order(model_widths, worst):
+    transistor, measured = corner_results(0.8e-9, 0.8e-9, -0.5e-3)
+    measured["hysteresis"] = {code: (width, 0.0) for code, width in zip(("01", "10", "11"), model_widths)}
+    corner = type("Corner", (), {"name": "slow", "vdd": 1.08})()
+    eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.08, "errors": 0}
+    result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
+    assert result["hys_width_difference_mv"] == pytest.approx(worst)
+    assert result["model_hys_11_mv"] == pytest.approx(model_widths[2] * 1e3)
+    assert result["transistor_hys_10_mv"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(1.1e-9, 1.21e-9, 10.0), (0.92e-9, 1.1e-9, 8.0)])
+def test_figures_take_the_worse_differential_edge_in_either_order(rise, fall, worst):
+    transistor, measured = corner_results(0.8e-9, 0.8e-9, -0.5e-3)
+    measured["differential"] = {"rise": rise, "fall": fall}
+    corner = type("Corner", (), {"name": "fast", "vdd": 1.32})()
+    eye_figures = {"dj_ui": 0.01, "width_ui": 0.99, "height_v": 1.32, "errors": 0}
+    result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
+    assert result["diff_tpd_error_pct"] == pytest.approx(worst)
+    assert result["model_diff_fall_ns"] == pytest.approx(fall * 1e9)
+
+
+def test_hysteresis_runs_a_lost_sweep_again_on_a_moved_grid(tmp_path, monkeypatch):
+    columns, _ = hysteresis_columns(TRIPS)
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
+    shifts = []
+
+    def simulate(corner, template, name, parameters=None, fields=None):
+        shifts.append(pwl_points(fields["SOURCES"].splitlines()[0])[0][1] + 30e-3)
+        if len(shifts) == 1:
+            raise MeasureError("transistor_hys: ngspice failed (Timestep too small)")
+        write_columns(tmp_path / f"{name}.txt", ["v-sweep", "overdrive", "v(OUT)"],
+                      [columns["v-sweep"], columns["overdrive"], columns["v(out)"]])
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    assert model.hysteresis(corner)["11"][0] == pytest.approx(58.4e-3, abs=0.3e-3)
+    assert shifts == [pytest.approx(0), pytest.approx(0.1e-3)]
+
+
+def test_hysteresis_fails_when_every_grid_is_lost(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
+
+    def simulate(*arguments, **keywords):
+        raise MeasureError("transistor_hys: ngspice failed (Timestep too small)")
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        model.hysteresis(corner)

@@ -4,7 +4,7 @@
 
 module sawrx_wake_bench (
     input  wire [0:0] sense,  // OUT of the receiver model, x between 10 % and 90 % of VDD
-    output wire [2:0] drive   // PD, IN data and RDY
+    output wire [8:0] drive   // PD, the two data bits, their complements, RDY, DIFF, HYS1, HYS0
 );
 
     localparam int  WAKE_CYCLES = 32;
@@ -15,19 +15,39 @@ module sawrx_wake_bench (
     localparam int  RELEASE_CYCLES = 5;  // reset synchroniser ahead of that
     localparam int  SETTLED_BITS = 8;    // longer than the longest PRBS-7 run
     localparam time CHECK_DELAY = 10;    // after the clock edge, ahead of any IN edge at OUT
-    localparam int  WAKES = 3;           // full wake-ups in the sequence below
-    localparam int  LATENCIES = 4;       // request edges that move PD in the sequence below
-    localparam time END = 900000;
+    localparam int  MODE_CYCLES = 4;     // mode synchroniser, its hold cycle and the PD register
+    localparam int  MODE_SETTLE = 6;     // PD falls again two edges after it rose for a mode
+    localparam int  WAKES = 8;           // full wake-ups in the sequence below
+    localparam int  LATENCIES = 6;       // request edges that move PD in the sequence below
+    localparam int  MODE_LATENCIES = 4;  // mode requests made while RDY is high
+    localparam int  MODE_CHANGES = 6;    // mode pin changes in the sequence below
+    localparam int  PROBES = 6;          // hysteresis probes in the sequence below
 
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic wake_req = 1'b0;
-    logic pd, rdy;
-    logic out;
+    // HYSTERESIS PROBE
+    // Two data bits drive IN through equal resistors from VREF -/+ 200 mV and
+    // VREF -/+ 168 mV, so IN is 184 mV from VREF when they agree and 16 mV
+    // when they differ, and INB is the mirror image. Half of each code's
+    // nominal width decides whether 16 mV (32 mV between IN and INB in the
+    // differential mode) moves OUT. Each half width lies at least 4 mV from
+    // the probe in the model's defaults.
+    localparam int  PROBE_MV = 16;
+    localparam int  PROBE_HOLD = 3;      // bits at 184 mV ahead of each probe level
+    localparam int  PROBE_BITS = 8;      // bits at the probe level, longer than the slowest trip
+    localparam time END = 1830000;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       wake_req = 1'b0;
+    logic       diff_req = 1'b0;
+    logic [1:0] hys_req = 2'b00;
+    logic       pd, rdy, diff;
+    logic [1:0] hys;
+    logic       out;
 
     // The default WAKE_CYCLES is the one under test.
     sawrx_wake dut (
-        .clk(clk), .rst_n(rst_n), .wake_req(wake_req), .pd(pd), .rdy(rdy)
+        .clk(clk), .rst_n(rst_n), .wake_req(wake_req), .diff_req(diff_req), .hys_req(hys_req),
+        .pd(pd), .rdy(rdy), .diff(diff), .hys(hys)
     );
 
     always #(PERIOD / 2) clk = !clk;
@@ -44,8 +64,15 @@ module sawrx_wake_bench (
         sent <= {sent[0], prbs[6]};
     end
 
+    logic probing = 1'b0;
+    logic probe_big, probe_small;
+    logic data_big, data_small;
+    int   probe_quiet = 0;
+
+    assign data_big = probing ? probe_big : sent[0];
+    assign data_small = probing ? probe_small : sent[0];
     assign out = sense[0];
-    assign drive = {pd, sent[0], rdy};
+    assign drive = {pd, data_big, data_small, !data_big, !data_small, rdy, diff, hys};
 
     // SEQUENCE
     initial begin
@@ -57,6 +84,20 @@ module sawrx_wake_bench (
         #30000  wake_req = 1'b1;
         #200000 rst_n = 1'b0;        // reset from operation
         #40000  rst_n = 1'b1;
+        #120000 probe();             // single-ended, code 00
+        #12000  hys_req = 2'b11;
+        #110000 probe();             // single-ended, code 11
+        #12000  diff_req = 1'b1;
+        #110000 probe();             // differential, code 11
+        #12000  {diff_req, hys_req} = 3'b010;  // two bits at once
+        #110000 probe();             // single-ended, code 10
+        #12000  wake_req = 1'b0;
+        #20000  {diff_req, hys_req} = 3'b101;  // mode change while powered down
+        #30000  wake_req = 1'b1;
+        #100000 probe();             // differential, code 01
+        #12000  hys_req = 2'b00;
+        #30000  diff_req = 1'b0;     // mode change while waking
+        #110000 probe();             // single-ended, code 00
     end
 
     // CHECKS
@@ -86,12 +127,66 @@ module sawrx_wake_bench (
     logic rdy_before = 1'b0;
     logic pd_before = 1'b1;
 
+    int  mode_with_pd_low = 0;
+    int  wrong_mode = 0;
+    int  mode_latency = 0;
+    int  mode_latencies = 0;
+    int  mode_changes = 0;
+    int  wrong_hysteresis = 0;
+    int  probes = 0;
+    int  edges_after_mode = 0;
+    logic mode_armed = 1'b0;
+    time mode_requested = 0;
+    logic [2:0] mode_before = 3'b000;
+
     task automatic fault(inout int count, input string what);
         count++;
         failures++;
         if (failures <= 20)
             $display("logic: fail at %0t ps: %s", $time, what);
     endtask
+
+    function automatic int half_width_mv(input logic [1:0] code);
+        case (code)
+            2'b01:   return 10;
+            2'b10:   return 20;
+            2'b11:   return 30;
+            default: return 0;
+        endcase
+    endfunction
+
+    // One probe of the applied mode, from 184 mV above to 16 mV below VREF,
+    // then from 184 mV below to 16 mV above. OUT must follow the small level
+    // unless half the width exceeds it.
+    task automatic probe;
+        int  reach;
+        logic follows;
+
+        reach = diff ? 2 * PROBE_MV : PROBE_MV;
+        follows = half_width_mv(hys) < reach;
+        @(posedge clk);
+        probing = 1'b1;
+        probes++;
+        for (int level = 1; level >= 0; level--) begin
+            {probe_big, probe_small} = {level[0], level[0]};
+            repeat (PROBE_HOLD) @(posedge clk);
+            {probe_big, probe_small} = {!level[0], level[0]};
+            repeat (PROBE_BITS) @(posedge clk);
+            #CHECK_DELAY;
+            if (!rdy || out !== (follows ? !level[0] : level[0]))
+                fault(wrong_hysteresis, $sformatf("OUT is %b after %0d mV with DIFF %b and code %b", out,
+                      level ? -PROBE_MV : PROBE_MV, diff, hys));
+        end
+        probing = 1'b0;
+        probe_quiet = 2;
+    endtask
+
+    // A mode request made while RDY is high arms the mode latency check.
+    always @(diff_req or hys_req) begin
+        mode_requested = $time;
+        edges_after_mode = 0;
+        mode_armed = rst_n && rdy && wake_req;
+    end
 
     // A request edge that must move PD arms the latency check.
     always @(wake_req) begin
@@ -104,12 +199,13 @@ module sawrx_wake_bench (
 
     always @(posedge clk) begin
         edges_after_request++;
+        edges_after_mode++;
         #CHECK_DELAY;
 
-        if (!rst_n && pd !== 1'b1)
-            fault(pd_in_reset, "PD not high during reset");
-        if ((^{pd, rdy}) === 1'bx)
-            fault(unknown, "PD or RDY unknown");
+        if (!rst_n && ({pd, diff, hys} !== 4'b1000))
+            fault(pd_in_reset, "PD not high or a mode pin not low during reset");
+        if ((^{pd, rdy, diff, hys}) === 1'bx)
+            fault(unknown, "PD, RDY or a mode pin unknown");
         if (rdy && pd)
             fault(rdy_with_pd, "RDY high while PD is high");
 
@@ -125,13 +221,34 @@ module sawrx_wake_bench (
         // Within SYNC_CYCLES of a request edge, or RELEASE_CYCLES of the reset
         // releasing, either level of PD is right.
         if (rst_n && $time - request_changed > SYNC_CYCLES * PERIOD) begin
-            if (wake_req && $time - released > RELEASE_CYCLES * PERIOD && pd !== 1'b0)
+            if (wake_req && $time - released > RELEASE_CYCLES * PERIOD
+                    && $time - mode_requested > MODE_SETTLE * PERIOD && pd !== 1'b0)
                 fault(wrong_pd, "PD not low with the request held");
             if (!wake_req && pd !== 1'b1)
                 fault(wrong_pd, "PD not high without a request");
         end
-        if (pd_before && !pd)
+        if (pd_before && !pd) begin
             pd_fell = $time - CHECK_DELAY;
+            if ({diff, hys} !== {diff_req, hys_req})
+                fault(wrong_mode, "PD fell before the requested mode was applied");
+        end
+
+        // Mode pins
+        if ({diff, hys} !== mode_before) begin
+            mode_changes++;
+            if (!pd_before || !pd)
+                fault(mode_with_pd_low, "a mode pin changed on an edge where PD was low before or after");
+            if ({diff, hys} !== {diff_req, hys_req})
+                fault(wrong_mode, $sformatf("mode pins took %b, which was not requested", {diff, hys}));
+        end
+        if (rdy && {diff, hys} !== {diff_req, hys_req} && $time - mode_requested > MODE_CYCLES * PERIOD)
+            fault(wrong_mode, "RDY high in a mode other than the one requested");
+        if (mode_armed && edges_after_mode == MODE_CYCLES) begin
+            mode_latencies++;
+            mode_armed = 1'b0;
+            if (pd !== 1'b1 || rdy !== 1'b0)
+                fault(mode_latency, "PD not high and RDY not low by the fourth clock edge after a mode request");
+        end
 
         // Request latency
         // The two-stage synchroniser holds PD at the first clock edge after a
@@ -161,14 +278,17 @@ module sawrx_wake_bench (
         end
 
         // DATA
-        if (rdy) begin
+        if (rdy && !probing && probe_quiet == 0) begin
             bits++;
             if (out !== sent[1])
                 fault(wrong_bits, $sformatf("OUT is %b, sent %b", out, sent[1]));
         end
+        if (!probing && probe_quiet > 0)
+            probe_quiet--;
 
         rdy_before = rdy;
         pd_before = pd;
+        mode_before = {diff, hys};
     end
 
     // SUMMARY
@@ -182,6 +302,12 @@ module sawrx_wake_bench (
             fault(wrong_wakes, $sformatf("%0d wake-ups instead of %0d", wakes, WAKES));
         if (latencies != LATENCIES)
             fault(wrong_latency, $sformatf("%0d request latencies checked instead of %0d", latencies, LATENCIES));
+        if (mode_latencies != MODE_LATENCIES)
+            fault(mode_latency, $sformatf("%0d mode latencies checked instead of %0d", mode_latencies, MODE_LATENCIES));
+        if (mode_changes != MODE_CHANGES)
+            fault(wrong_mode, $sformatf("%0d mode changes instead of %0d", mode_changes, MODE_CHANGES));
+        if (probes != PROBES)
+            fault(wrong_hysteresis, $sformatf("%0d hysteresis probes instead of %0d", probes, PROBES));
         summary = $fopen("logic_bench.txt", "w");
         $fdisplay(summary, "failures = %0d", failures);
         $fdisplay(summary, "pd_in_reset = %0d", pd_in_reset);
@@ -194,6 +320,12 @@ module sawrx_wake_bench (
         $fdisplay(summary, "wrong_latency = %0d", wrong_latency);
         $fdisplay(summary, "latencies = %0d", latencies);
         $fdisplay(summary, "unknown = %0d", unknown);
+        $fdisplay(summary, "mode_with_pd_low = %0d", mode_with_pd_low);
+        $fdisplay(summary, "wrong_mode = %0d", wrong_mode);
+        $fdisplay(summary, "mode_latency = %0d", mode_latency);
+        $fdisplay(summary, "wrong_hysteresis = %0d", wrong_hysteresis);
+        $fdisplay(summary, "mode_changes = %0d", mode_changes);
+        $fdisplay(summary, "probes = %0d", probes);
         $fdisplay(summary, "bits = %0d", bits);
         $fdisplay(summary, "wakes = %0d", wakes);
         $fdisplay(summary, "wake_ns = %0.3f", wake_longest / 1000.0);

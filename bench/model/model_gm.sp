@@ -8,7 +8,7 @@ vcore VDD 0 {vdd}
 vreference VREF 0 @VREF@
 vin IN VREF 0
 vpd PD 0 0
-Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel
+Nrx IN VREF VREF PD 0 0 0 OUT VDDIO VDD 0 rxmodel
 
 * The step is centred on the trip, so PRE stays far inside its clamp and
 * PRE over the preamp resistance is the preamp current.

@@ -7,7 +7,11 @@ vio VDDIO 0 {vddio}
 vcore VDD 0 {vdd}
 vreference VREF 0 @VREF@
 vin IN VREF 0
+rinb VREF INB 50
 vpd PD 0 0
+vdiff DIFF 0 0
+vhys1 HYS1 0 0
+vhys0 HYS0 0 0
 @DUT@
 xcapture Q 0 OUT VDD VDD 0 sg13g2_dfrbpq_1
 

@@ -4,16 +4,21 @@
 
 ```
 .model rxmodel sawrx_model
-Nrx IN VREF PD OUT VDDIO VDD 0 rxmodel
+Nrx IN INB VREF PD DIFF HYS1 HYS0 OUT VDDIO VDD 0 rxmodel
 ```
+
+The pins are in the order of the transistor subcircuit `sawrx`.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | in | input | data, draws no current |
+| inb | input | second input, compared with IN while DIFF is high, draws no current |
 | vref | input | reference, draws no current |
 | pd | input | power-down, read against VDD/2 |
+| diff | input | differential mode, read against VDD/2 |
+| hys1, hys0 | input | hysteresis code, read against VDD/2 |
 | out | output | 0 to VDD through `output_resistance` |
 | vddio | supply | sets the preamp gm, draws no current |
 | vdd | supply | the output level and the PD threshold |
@@ -31,17 +36,25 @@ The model keeps the receiver's three stages and its bias as internal states.
 - The output stage is a tanh of the gain stage between VSS and VDD behind 1 kohm, gated by PD.
 - The bias state rises to 1 with `wake_time_constant` when PD falls and decays when PD rises. It scales the preamp's drive, and while it is low the preamp is pulled to its low side, so OUT stays low during wake-up with IN low and is held at VSS while PD is high.
 
+### Modes
+
+- DIFF, HYS1 and HYS0 are read as logic levels through a tanh of their distance from VDD/2 (`pd_knee`), and each is multiplied by the PD gate of the bias state. This is how the circuit behaves, because its mode level-ups pass `M and not PD` as a level, not as a latch. While PD is high the model sits in the default mode, and it takes the pins as PD falls. The pins are read continuously while PD is low, which the sequencer never exercises.
+- The pair's second gate is an internal node that follows VREF, or INB while DIFF is high, with the lag `selector_time_constant`. The blend between the two is as smooth as the DIFF level. The circuit opens IN's kick capacitor in the differential mode, and the model does not. A kick gated by the DIFF level (tried from INB) made the model's differential delay run take 489 s at tt against 11 s without it, so the model keeps IN's kick in both modes and `model_diff_tpd` judges it so.
+- The hysteresis moves IN's trip by half the code's width against the output state, `tanh(V(gain) / output_knee)`, which follows OUT as the circuit's side currents do. OUT therefore rises at VREF + offset + H/2 and falls at VREF + offset - H/2, with H one of `hysteresis_01`, `hysteresis_10` and `hysteresis_11`. With code 00 the trip does not move.
+
 ## Parameters
 
 | Parameter | Default | Set by |
 |---|---|---|
-| gm_nominal | 696.23 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
-| gm_slope | 1.239 %/V | fit, the same gm readings |
+| gm_nominal | 696.21 uS | fit, gm at VDDIO 3.0, 3.3 and 3.6 V |
+| gm_slope | 1.255 %/V | fit, the same gm readings |
 | input_offset | -0.545 mV | fit, offset from DC sweeps of IN |
-| rise_capacitance, fall_capacitance | 142.0 fF, 142.9 fF | fit, delay at 50 and 500 mV overdrive |
-| rise_time_constant, fall_time_constant | 2.336 ns, 2.467 ns | fit, the same delays |
-| wake_time_constant | 11.11 ns | fit, wake-up time |
-| tail_current | 156.5 uA | fit, the preamp current with the pair fully switched |
+| rise_capacitance, fall_capacitance | 134.6 fF, 142.8 fF | fit, delay at 50 and 500 mV overdrive |
+| rise_time_constant, fall_time_constant | 2.460 ns, 2.503 ns | fit, the same delays |
+| wake_time_constant | 11.19 ns | fit, wake-up time |
+| hysteresis_01, hysteresis_10, hysteresis_11 | 20.8, 40.8, 51.0 mV | fit, each code's width from DC sweeps of IN up and down |
+| selector_time_constant | 170 ps | fixed, the lag of INB's path to the pair's gate, set once at tt, 25 C (below) |
+| tail_current | 156.3 uA | fit, the preamp current with the pair fully switched |
 | common_capacitance | 100 fF | fixed, the extracted pair and its well |
 | kick_capacitance | 100 fF | fixed, the drawn kick capacitor (`xkick`) |
 | tail_capacitance, cascode_overdrive | 200 fF, 0.1 V | fixed, the cascodes' gates and the sources' drains, and the cascode near weak inversion |
@@ -49,9 +62,9 @@ The model keeps the receiver's three stages and its bias as internal states.
 | window | 0.3 V | the PRE clamp |
 | preamp_resistance, clamp_conductance, clamp_knee | 100 kohm, 10 mS, 10 mV | fixed |
 | gain_knee, gain_overdrive, stage_clamp, edge_knee | 20 mV, 3, 100, 0.05 | fixed |
-| output_knee, output_resistance, pd_knee | 0.1, 1 kohm, 30 mV | fixed |
+| output_knee, output_resistance, pd_knee | 0.1, 1 kohm, 30 mV | fixed, `pd_knee` for the mode pins too |
 
-The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt --at temp=25` (2026-12-26, extracted pair and bias, other blocks as schematics).
+The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt --at temp=25` on the circuit with both modes (commit 3a35657, 2026-12-26, extracted pair and bias, other blocks as schematics). It is the command to run again whenever the circuit changes.
 
 ## Fit
 
@@ -62,9 +75,11 @@ The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corn
 - preamp gm at VDDIO 3.0, 3.3 and 3.6 V, as in the gm bench, and the preamp current with the pair fully switched (IN 400 mV either side of VREF, PRE held at the mirror's level), averaged over both sides and the three supplies
 - offset from DC sweeps of IN up and down, as in the offset bench, each trip refined on a 2 uV grid
 - wake-up time of one receiver with IN high, as in the wake bench
-- 127 bits of PRBS-7 at 400 Mb/s, 500 mV either side of VREF.
+- 127 bits of PRBS-7 at 400 Mb/s, 500 mV either side of VREF
+- the hysteresis width of codes 01, 10 and 11 from DC sweeps of IN up and down about VREF = 0.8 V (`bench/model/hys.sp`, INB tied to VREF)
+- the delay in the differential mode, IN and INB 50 mV either side of a common mode of 0.8 V with 100 ps edges, INB through its own pad as in `bench/inb_pad.sp`, timed from the crossing of the two pads to OUT at VDD/2 (`bench/model/diff.sp`).
 
-gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 500 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
+gm and its slope come from a least-squares line, and the offset, the tail current and the three widths are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 500 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
 
 The fit spans 50 mV and the 500 mV of the large-swing PRBS. The transistors' fall is 45 to 100 ps longer than their rise at 500 mV, and that difference is most of their large-swing DJ. With the upper point at 200 mV the model's two edges came out about equal there, and with it at 400 mV the model's rise at 600 mV was still 7 to 8 % long at 105 C, where the transistors' rise keeps falling faster than the model's. A fitted kick did not close either, because once the common node is lifted the 400 mV rise hardly moves with the kick, and each refit of the two delays undid the kick's step. The kick is therefore the drawn capacitor, and it must be changed in `sawrx.va` with the circuit.
 
@@ -78,11 +93,17 @@ The fitted model is then judged against the transistors in the same run:
 | `dj_500_difference_ui` | DJ on the same 127 bits of PRBS-7 at 500 mV about VREF, model against transistors | `model_dj_500`, at most 0.02 UI |
 | `offset_difference_mv` | offset from the same DC sweeps of IN as the transistors | `model_offset`, at most 0.5 mV |
 | `gm_difference_pct` | gm at VDDIO 3.0, 3.3 and 3.6 V, worst supply | `model_gm`, at most 2 % |
+| `hys_width_difference_mv` | width of codes 01, 10 and 11 from the same DC sweeps as the transistors, worst code | `model_hys_width`, at most 2 mV |
+| `diff_tpd_error_pct` | differential delay at 50 mV a leg, worse edge | `model_diff_tpd`, at most 15 % |
 | `default_drift_pct` | largest relative difference of the tt fit from the defaults in `sawrx.va`, tt only | `model_defaults`, at most 2 % |
 
 Only 50 and 500 mV are fitted. The 100, 200, 300 and 600 mV delays are only compared, so `model_tpd`, `model_tpd_300` and `model_tpd_600` judge the model at points that the fit does not set. The large-swing DJ is read at the fitted 500 mV, so its edge-to-edge part follows from the fit, and `model_dj_500` mainly judges how the model's delay depends on the earlier bits. The 100 mV delay lies 2.7 % (rise) and 4.5 % (fall) from the line that the fit draws through 50 and 500 mV at tt, 25 C, so it mostly shows how far the transistors are from that line. At 300 and 600 mV the tail-current limit, the common node and the kick carry the model's delay, and 600 mV lies beyond the fitted span. The 200 mV error is printed too (`tpd_200_error_pct`) and has no row.
 
 Each corner runs at its own temperature, and the rows other than `model_tpd` and the eye rows also at -40 and 105 C, so the model is fitted and judged at both temperature ends of every corner.
+
+The hysteresis sweeps run IN up and down over 30, 45 and 60 mV either side of VREF for codes 01, 10 and 11, all in one DC sweep of an index. Each new DC sweep of the receiver starts from an operating point that takes several seconds, and one inside a band may settle on either side. IN moves in 0.2 mV steps and OUT jumps at each trip, so each trip is known to within a step, and a model width can differ from the transistors' by up to 0.4 mV from the grid alone. Each sweep must cross VDD/2 exactly once. A DC step onto a trip failed to converge at tt even with gmin stepping (code 11, on two circuits of the modes), so a lost sweep is run again on a grid moved by 0.1 mV, which then ran. The model takes the transistors' widths, so `model_hys_width` judges how its output state moves the trip, and the differential delay is only compared.
+
+`selector_time_constant` lumps the selector switch, the pair's gate and what else lies on INB's path inside the macro. With the 40 ps of the switch alone the model's differential delay ran 8 to 14 % short of the transistors' in runs at tt and slow. It was set once, in runs outside CI at tt, 25 C on the circuit of commit 3a35657, so that the model's differential delay at a common mode of 1.25 V (IN and INB 50 mV either side, mean of both edges) meets the transistors' 1.110 ns: 40, 150, 170 and 300 ps gave 1.012, 1.098, 1.112 and 1.195 ns. The row judges 0.8 V, where nothing is set, and the parameter is not fitted at each corner, to keep the differential deck to one short run.
 
 The model's gm is read on the model itself. Its preamp current flows only into the internal node PRE, so the `model_gm` deck steps IN by 0.2 mV about the model's own measured trip and divides the step of `v(nrx#pre)` by `preamp_resistance` (the value in the model card, else the default in `sawrx.va`). Centring the step on the trip keeps PRE within about 7 mV of zero, where the clamp draws under 0.1 % of the preamp current.
 
@@ -113,6 +134,20 @@ Model bench in the CI run of commit ee88110 (`signoff run signoff/sawrx.toml`, 2
 `default_drift_pct` is 0.0003 % at tt, 25 C, where the defaults were typed from the tt fit of the same circuit. At tt, 25 C the transistors read 0.963 and 1.041 ns at 100 mV (rise and fall) against the model's 0.930 and 1.030 ns, and 696.2 uS of gm at VDDIO 3.3 V against 693.2 uS, with an offset of -0.545 mV in both.
 
 The model's DJ at 500 mV is lower than the transistors' at every corner, by 0.008 to 0.016 UI. The fit sets each edge at 500 mV, so the rise-to-fall part of the DJ follows, and what is left is how the transistors' delay depends on the bits before, which the model's stages, settling fully within a bit, carry only in part.
+
+### Modes
+
+The rows of the modes come from runs outside CI of `signoff sim signoff/sawrx.toml model` on the circuit of commit 3a35657 with this model (2026-12-26). The other corners and temperatures were not run on that circuit.
+
+| Figure | tt 25 C | slow 105 C |
+|---|---|---|
+| transistor width of codes 01, 10 and 11, mV | 20.8, 40.8, 51.0 | 18.0, 35.0, 43.6 |
+| hys_width_difference_mv (at most 2) | 0.2 | 0.2 |
+| transistor differential delay, rise / fall, ns | 1.076 / 1.148 | 1.410 / 1.380 |
+| model differential delay, rise / fall, ns | 1.082 / 1.158 | 1.374 / 1.383 |
+| diff_tpd_error_pct (at most 15 %) | 0.87 | 2.54 |
+
+The width difference is the 0.2 mV grid of the sweeps. The model has one input offset for every code, so it centres each band on the offset of code 00, which the transistors do not do exactly.
 
 ## Planted fault
 
