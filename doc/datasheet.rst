@@ -321,11 +321,11 @@ Differential input
 
 With DIFF high, a transmission gate connects the pair's second gate to INB in
 place of the filtered VREF, and OUT is high when IN is above INB. IN has no
-switch, so its path is that of the single-ended mode. INB kicks the tail node
-through its own 100 fF as IN does, in the opposite direction, so the two kicks
-cancel and neither edge is favoured at large differential swings. VREF stays
-on its filter, and the differential benches hold it at 0 V to show that it
-plays no part.
+switch. The common node hardly moves in this mode, so IN's kick capacitor
+is switched off the tail node and held at VDDIO, and neither edge is favoured
+at large differential swings (1.4 % UI of DCD at ±500 mV a leg about 1.25 V,
+slow, -40 C, in a scratch copy of the DCD deck). VREF stays on its filter, and
+the differential benches hold it at 0 V to show that it plays no part.
 
 With IN and INB 50 mV either side of a common mode of 0.8 or 1.25 V, the delay
 from their crossing at the pads is at most |diff_tpd_worst| (|diff_tpd_where|).
@@ -333,8 +333,7 @@ At 100 mV a leg the duty-cycle distortion is at most |diff_dcd_worst|
 (|diff_dcd_where|), and one pass of PRBS-5 gives |diff_function_worst| wrong
 bits at the flip-flop.
 
-In the single-ended mode INB sees the open switch and its kick capacitor,
-whose far plate is then held at VDDIO. With INB toggling 200 mV either side of
+In the single-ended mode INB sees only the open switch. With INB toggling 200 mV either side of
 VREF at 400 Mb/s, OUT shows |inb_quiet_edges_worst| extra edges, and the edges
 of a 100 mV IN pattern move by at most |inb_quiet_shift_worst|
 (|inb_quiet_shift_where|).
@@ -386,9 +385,10 @@ Input capacitance
 The capacitance bench reads each pin's capacitance at 1 MHz from an AC source
 on that pin alone, at the macro's pins without the pad cells. The receiver is
 awake with code 00, VREF and INB at 1.0 V and IN 100 mV above them, so OUT is
-high in both modes. VREF carries the 9.6 pF filter in both modes. INB carries
-its 100 fF kick capacitor in both modes and gains the selector switch and the
-tail node in the differential mode. The DC current into VREF is leakage only,
+high in both modes. VREF carries the 9.6 pF filter in both modes. INB sees
+the open selector switch in the single-ended mode and the pair's gate through
+it in the differential mode. IN carries its 110 fF kick capacitor in both
+modes, to the tail node or to VDDIO. The DC current into VREF is leakage only,
 at most |vref_leakage_worst| (|vref_leakage_where|).
 
 .. include:: datasheet_rows.rst
@@ -497,13 +497,15 @@ system simulation, compiled by OpenVAF. Its ports are those of the
 subcircuit, in the order ``in inb vref pd diff hys1 hys0 out vddio vdd vss``,
 and its defaults are the fit at tt. The model bench refits it at every
 corner from the transistors, fitting each edge's delay at 50 and 500 mV and
-each code's hysteresis width, and judges it against them on delay at 100, 300
-and 600 mV, on the DJ of a PRBS at 500 mV about VREF, on gm over VDDIO, on
-offset, on the hysteresis widths and on the differential delay (rows
+the hysteresis width of code 10, and judges it against them on delay at 100,
+300 and 600 mV, on the DJ of a PRBS at 500 mV about VREF, on gm over VDDIO, on
+offset, on the widths of every code and on the differential delay (rows
 model_tpd, model_tpd_300, model_tpd_600, model_dj_500, model_gm,
 model_offset, model_hys_width and model_diff_tpd above), at -40 and 105 C.
 The model carries the tail-node kick through its own tail node and cascode,
-so its rising delay falls with the swing as the transistors' does. Like the
+so its rising delay falls with the swing as the transistors' does. In the
+differential mode the model keeps IN's kick, which the circuit switches off,
+so it is judged there at ±50 mV a leg, where the kick moves little. Like the
 circuit, it takes the mode pins as PD falls. It draws no supply current and
 has no noise.
 

@@ -48,7 +48,7 @@ xhleg hbias BN VSS VSS sg13_hv_nmos w=2.5u l=0.5u $ quarter unit, 10 uA
 xhdio hbias hbias VDDIO VDDIO sg13_hv_pmos w=5u l=0.5u $ local diode, keeps the tails off BP
 xhdecap hbias VDDIO cap_cmim w=5u l=5u $ about 40 fF against the pairs' edges
 
-xh1tail h1tail hbias VDDIO VDDIO sg13_hv_pmos w=7u l=0.5u $ about 2.5 dI a side for code 01
+xh1tail h1tail hbias VDDIO VDDIO sg13_hv_pmos w=7u l=0.5u $ about 13 uA a side at tt, three times dI of code 01
 xh1on h1common HYS0HB h1tail VDDIO sg13_hv_pmos w=2u l=0.5u $ HYS0 closes it
 xh1off h1common HYS0HB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ grounds the pair while HYS0 is low
 xh1r1 h1common h1feed VSS rppd w=1u l=71u $ half of R_d, 18.5 kohm
