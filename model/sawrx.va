@@ -46,9 +46,9 @@ module sawrx_model(in, inb, vref, pd, diff, hys1, hys0, out, vddio, vdd, vss);
     parameter real wake_time_constant = 11.1893e-9  from (0:inf);   // s, tt fit
 
     // MODES
-    parameter real hysteresis_01 = 20.8e-3 from [0:inf);            // V of width for code 01, tt fit
-    parameter real hysteresis_10 = 40.8e-3 from [0:inf);            // V of width for code 10, tt fit
-    parameter real hysteresis_11 = 51.0e-3 from [0:inf);            // V of width for code 11, tt fit
+    parameter real hysteresis_01 = 20.2164e-3 from [0:inf);         // V of width for code 01, half of hysteresis_10, tt fit
+    parameter real hysteresis_10 = 40.4328e-3 from [0:inf);         // V of width for code 10, tt fit
+    parameter real hysteresis_11 = 60.6492e-3 from [0:inf);         // V of width for code 11, 1.5 times hysteresis_10, tt fit
     parameter real selector_time_constant = 170e-12 from (0:inf);   // s, INB's path to the pair's gate, set at tt and 1.25 V
 
     real supply, enable, gm, beta, tail, cascode, in_overdrive, reference_overdrive, in_current, reference_current, drive, half, clamp, charging, capacitance;

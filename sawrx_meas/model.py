@@ -34,14 +34,14 @@ SETTLE = 20e-9
 # MODES
 PINS = "IN INB VREF PD DIFF HYS1 HYS0 OUT VDDIO VDD 0"
 HYSTERESIS_CODES = ("01", "10", "11")
-# Each span holds a width 25 % over nominal with 5 mV of offset. OUT jumps at each trip, so the step sets the
-# resolution of every trip.
-HYSTERESIS_SPAN = {"01": 30e-3, "10": 45e-3, "11": 60e-3}
-HYSTERESIS_STEP = 0.2e-3
-HYSTERESIS_CHANGE = 20  # index steps from one code to the next
-# A DC step onto a trip can fail to converge even with gmin stepping (code 11 at tt once), and the same sweep on a
-# grid moved by half a step then ran.
-HYSTERESIS_SHIFTS = (0.0, 0.1e-3)
+NOMINAL_WIDTH = {"01": 20e-3, "10": 40e-3, "11": 60e-3}
+# Each triangle holds a width 25 % over nominal with 5 mV of offset.
+HYSTERESIS_SPAN = {code: 1.25 * width / 2 + 5e-3 for code, width in NOMINAL_WIDTH.items()}
+RAMP_RATE = 22e3  # V/s, as in bench/hys.sp
+# Only code 10 is fitted. The model's width is linear in the code, so codes 01 and 11 are judged where nothing is set.
+FITTED_CODE = "10"
+WIDTH_SHARE = {"01": 0.5, "10": 1.0, "11": 1.5}
+WIDTH_TOLERANCE = 0.002
 DIFFERENTIAL_COMMON = 0.8
 DIFFERENTIAL_LEG = 0.05
 
@@ -316,93 +316,66 @@ def offset(corner, parameters=None):
     return printed(simulate(corner, "offset.sp", name, parameters), ["offset_mv"], name)["offset_mv"] * 1e-3
 
 
-def hysteresis_pattern(vdd, spans=HYSTERESIS_SPAN, step=HYSTERESIS_STEP, change=HYSTERESIS_CHANGE, shift=0.0):
-    """The hys deck's sources against the sweep index, and each sweep's code, direction and index range.
-
-    IN - VREF runs up and down over each code's span in steps of step, every level moved by shift. Between two codes
-    IN moves down to the next span while the pins change, so OUT stays low. Returns ({"SOURCES": lines, "STOP": last
-    index}, segments), each segment being (code, "up" or "down", first index, last index).
-    """
-    overdrive, pins, segments = [], {"1": [], "0": []}, []
-    index = 0
-    for number, code in enumerate(HYSTERESIS_CODES):
+def hysteresis_runs(name, codes=HYSTERESIS_CODES, spans=HYSTERESIS_SPAN, rate=RAMP_RATE):
+    """The hys deck's control lines: one transient for each code, its pins set and IN - VREF a triangle of its
+    span, each written to NAME_CODE.txt."""
+    lines = []
+    for code in codes:
         span = spans[code]
-        count = round(2 * span / step)
-        if number:
-            overdrive.append((index + change, -span))
-            for bit, level in zip("10", code):
-                pins[bit].append((index + change // 4, pins[bit][-1][1]))
-                pins[bit].append((index + 3 * change // 4, int(level) * vdd))
-            index += change
-        else:
-            overdrive.append((index, -span))
-            for bit, level in zip("10", code):
-                pins[bit].append((index, int(level) * vdd))
-        overdrive += [(index + count, span), (index + 2 * count, -span)]
-        segments += [(code, "up", index, index + count), (code, "down", index + count, index + 2 * count)]
-        index += 2 * count
-
-    def source(name, nodes, points):
-        words = ", ".join(f"{position}, {level:.6g}" for position, level in points)
-        return f"{name} {nodes} v = pwl(v(sweep), {words})"
-
-    overdrive = [(position, level + shift) for position, level in overdrive]
-    lines = [source("bin", "IN VREF", overdrive), source("bhys1", "HYS1 0", pins["1"]),
-             source("bhys0", "HYS0 0", pins["0"])]
-    return {"SOURCES": "\n".join(lines), "STOP": index}, segments
+        lines += [f"alterparam bit1 = {int(code[0])}", f"alterparam bit0 = {int(code[1])}",
+                  f"alterparam span = {span:.6g}", "reset", f"tran 20n {4 * span / rate:.6g} 0 5n",
+                  "let overdrive = v(IN) - v(VREF)", f"wrdata {name}_{code}.txt overdrive v(OUT)", ""]
+    return {"RUNS": "\n".join(lines).rstrip()}
 
 
-def hysteresis_trips(columns, segments, half):
-    """IN - VREF where OUT crosses half in each sweep, {"up_01": V, "down_01": V, ...}, from the hys deck's columns
-    "v-sweep" (the index), "overdrive" and "v(out)". Each sweep must cross exactly once, in its own direction."""
-    trips = {}
-    for code, direction, first, last in segments:
-        kept = [index for index, position in enumerate(columns["v-sweep"]) if first <= position <= last]
-        if len(kept) < 2:
-            raise MeasureError(f"code {code}: no samples of the {direction} sweep")
-        overdrive = [columns["overdrive"][index] for index in kept]
-        out = [columns["v(out)"][index] for index in kept]
-        sign = 1 if direction == "up" else -1
-        found = crossings(overdrive, out, half, sign)
-        if not found:
-            raise MeasureError(f"code {code}: OUT never {'rises' if sign > 0 else 'falls'} on the {direction} sweep")
-        if len(found) > 1 or crossings(overdrive, out, half, -sign):
-            raise MeasureError(f"code {code}: OUT crosses VDD/2 more than once on the {direction} sweep")
-        trips[f"{direction}_{code}"] = found[0]
-    return trips
+def hysteresis_trips(columns, half):
+    """IN - VREF where OUT crosses half going up and going down, (up, down) in V, from one triangle's columns
+    "time", "overdrive" and "v(out)".
 
-
-def hysteresis_widths(trips):
-    """{code: (width, centre)} in V from the trips {"up_01": V, "down_01": V, ...}.
-
-    The up sweep's trip must lie above the down sweep's, or the code shows no hysteresis.
+    OUT must rise exactly once while IN ramps up and fall exactly once while it ramps down.
     """
+    time, overdrive, out = columns["time"], columns["overdrive"], columns["v(out)"]
+    if len(time) < 3:
+        raise MeasureError(f"{len(time)} samples, too few for a triangle")
+    apex = time[overdrive.index(max(overdrive))]
+    rises, falls = crossings(time, out, half, 1), crossings(time, out, half, -1)
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"OUT rises {len(rises)} and falls {len(falls)} times through VDD/2, once each expected")
+    if not rises[0] < apex < falls[0]:
+        raise MeasureError(f"OUT rises at {rises[0] * 1e6:.4g} us and falls at {falls[0] * 1e6:.4g} us, "
+                           f"not either side of the triangle's top at {apex * 1e6:.4g} us")
+    return value_at(time, overdrive, rises[0]), value_at(time, overdrive, falls[0])
+
+
+def hysteresis_width(up, down):
+    """(width, centre) in V from the trips going up and down. The up trip must lie above the down trip."""
+    if up <= down:
+        raise MeasureError(f"OUT rises at {up * 1e3:.3g} mV and falls at {down * 1e3:.3g} mV, "
+                           "so it shows no hysteresis")
+    return up - down, (up + down) / 2
+
+
+def hysteresis(corner, parameters=None, codes=HYSTERESIS_CODES):
+    """Each code's width and centre from slow triangles of IN, {code: (width, centre)} in V."""
+    name = f"{'model' if parameters else 'transistor'}_hys"
+    for code in codes:
+        path = corner.folder / f"{name}_{code}.txt"
+        if path.exists():
+            path.unlink()
+    simulate(corner, "hys.sp", name, parameters, hysteresis_runs(name, codes))
     widths = {}
-    for code in HYSTERESIS_CODES:
-        up, down = trips[f"up_{code}"], trips[f"down_{code}"]
-        if up <= down:
-            raise MeasureError(f"code {code}: OUT rises at {up * 1e3:.3g} mV and falls at {down * 1e3:.3g} mV, "
-                               "so it shows no hysteresis")
-        widths[code] = (up - down, (up + down) / 2)
+    for code in codes:
+        columns = read_columns(corner.folder / f"{name}_{code}.txt", ["time", "overdrive", "v(out)"])
+        try:
+            widths[code] = hysteresis_width(*hysteresis_trips(columns, corner.vdd / 2))
+        except MeasureError as error:
+            raise MeasureError(f"{name}, code {code}: {error}") from None
     return widths
 
 
-def hysteresis(corner, parameters=None, shifts=HYSTERESIS_SHIFTS):
-    """Each code's width and centre from DC sweeps of IN up and down, {code: (width, centre)} in V.
-
-    A sweep that ngspice loses at a trip is run again on a grid moved by part of a step, and the last failure stands.
-    """
-    name = f"{'model' if parameters else 'transistor'}_hys"
-    for number, shift in enumerate(shifts):
-        fields, segments = hysteresis_pattern(corner.vdd, shift=shift)
-        try:
-            simulate(corner, "hys.sp", name, parameters, fields)
-            break
-        except MeasureError:
-            if number == len(shifts) - 1:
-                raise
-    columns = read_columns(corner.folder / f"{name}.txt", ["v-sweep", "overdrive", "v(out)"])
-    return hysteresis_widths(hysteresis_trips(columns, segments, corner.vdd / 2))
+def hysteresis_parameters(width):
+    """The model's three widths from the fitted width of code 10."""
+    return {f"hysteresis_{code}": share * width for code, share in WIDTH_SHARE.items()}
 
 
 def differential_pattern(common=DIFFERENTIAL_COMMON, leg=DIFFERENTIAL_LEG):
@@ -458,8 +431,7 @@ def fit_parameters(corner, transistor):
     gm_nominal, gm_slope = fit.gm_line(transistor["gm"])
     parameters = {"gm_nominal": gm_nominal, "gm_slope": gm_slope, "input_offset": transistor["offset"],
                   "tail_current": transistor["tail"], "wake_time_constant": WAKE_START}
-    for code, (width, _) in transistor["hysteresis"].items():
-        parameters[f"hysteresis_{code}"] = width
+    parameters.update(hysteresis_parameters(transistor["hysteresis"][FITTED_CODE][0]))
     parameters.update(START)
     fitted = {edge: {overdrive: transistor["delays"][edge][overdrive] for overdrive in FITTED_OVERDRIVES}
               for edge in fit.EDGES}
@@ -471,7 +443,18 @@ def fit_parameters(corner, transistor):
 
     first = max(transistor["wake"] / 2, 0.2e-9)
     parameters["wake_time_constant"], _, wake_runs = fit.fit_one(model_wake, transistor["wake"], first)
-    return parameters, runs + wake_runs
+
+    # HYSTERESIS
+    # The model's OUT lags the ramp as the transistors' does, so the width is solved on the model's own triangle
+    # of code 10 and not taken as the parameter.
+    def model_width(width):
+        trial = dict(parameters, **hysteresis_parameters(width))
+        return hysteresis(corner, trial, (FITTED_CODE,))[FITTED_CODE][0]
+
+    target = transistor["hysteresis"][FITTED_CODE][0]
+    width, _, width_runs = fit.fit_one(model_width, target, target, tolerance=WIDTH_TOLERANCE)
+    parameters.update(hysteresis_parameters(width))
+    return parameters, runs + wake_runs + width_runs
 
 
 def fit_model(corner):
@@ -548,6 +531,7 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
         "rise_time_constant_ns": parameters["rise_time_constant"] * 1e9,
         "fall_time_constant_ns": parameters["fall_time_constant"] * 1e9,
         "wake_time_constant_ns": parameters["wake_time_constant"] * 1e9,
+        "hysteresis_10_mv": parameters["hysteresis_10"] * 1e3,
         "model_runs": model["runs"],
         "eye_dj_ui": model_eye["dj_ui"],
         "eye_width_ui": model_eye["width_ui"],

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from helpers import square, write_columns
+from helpers import sample_corners, square, write_columns
 from sawrx_meas import model
 from sawrx_meas.waves import MeasureError
 
@@ -243,7 +243,7 @@ def corner_results(rise_300, fall_300, model_offset, model_gm=(707e-6, 702e-6, 6
 FITTED = {"gm_nominal": 7.1e-4, "gm_slope": 0.01, "input_offset": -0.5e-3, "tail_current": 1.6e-4,
           "rise_capacitance": 1.1e-13,
           "fall_capacitance": 1.5e-13, "rise_time_constant": 2.5e-9, "fall_time_constant": 2.3e-9,
-          "wake_time_constant": 4.6e-9}
+          "wake_time_constant": 4.6e-9, "hysteresis_01": 20e-3, "hysteresis_10": 40e-3, "hysteresis_11": 60e-3}
 
 
 @pytest.mark.parametrize("rise_300, fall_300, model_gm, worst_gm", [
@@ -325,7 +325,7 @@ def test_fit_parameters_solves_the_fitted_overdrives_and_keeps_the_drawn_kick(mo
     delays = synthetic_delays(None, model.FITTED_OVERDRIVES, true)
     delays["rise"][0.6] = delays["fall"][0.6] = 1.0
     transistor = {"delays": delays, "gm": {3.0: 700e-6, 3.3: 702e-6, 3.6: 704e-6}, "offset": -0.5e-3,
-                  "tail": 156e-6, "wake": 7.8e-9, "hysteresis": {"01": (21e-3, 0), "10": (39e-3, 0), "11": (62e-3, 0)}}
+                  "tail": 156e-6, "wake": 7.8e-9, "hysteresis": {"01": (23e-3, 0), "10": (39e-3, 0), "11": (52e-3, 0)}}
     asked = set()
 
     def delay_table(corner, overdrives, parameters=None):
@@ -334,15 +334,27 @@ def test_fit_parameters_solves_the_fitted_overdrives_and_keeps_the_drawn_kick(mo
 
     monkeypatch.setattr(model, "delay_table", delay_table)
     monkeypatch.setattr(model, "wake_run", lambda corner, name, parameters: (None, 1.7 * parameters["wake_time_constant"]))
+    widths = []
+
+    def hysteresis(corner, parameters, codes):
+        # The ramp lags OUT by 0.7 mV of width.
+        assert codes == ("10",)
+        widths.append(parameters["hysteresis_10"])
+        return {"10": (parameters["hysteresis_10"] + 0.7e-3, 0.0)}
+
+    monkeypatch.setattr(model, "hysteresis", hysteresis)
     parameters, runs = model.fit_parameters(None, transistor)
     assert asked == set(model.FITTED_OVERDRIVES)
     for key, value in true.items():
         assert parameters[key] == pytest.approx(value, rel=0.02)
     assert parameters["wake_time_constant"] == pytest.approx(7.8e-9 / 1.7, rel=0.01)
     assert parameters["tail_current"] == 156e-6
-    assert (parameters["hysteresis_01"], parameters["hysteresis_10"], parameters["hysteresis_11"]) == (21e-3, 39e-3, 62e-3)
+    assert widths[0] == 39e-3 and len(widths) <= 3
+    assert parameters["hysteresis_10"] == pytest.approx(38.3e-3, abs=0.08e-3)
+    assert parameters["hysteresis_01"] == pytest.approx(parameters["hysteresis_10"] / 2)
+    assert parameters["hysteresis_11"] == pytest.approx(parameters["hysteresis_10"] * 1.5)
     assert not {"kick_capacitance", "common_capacitance", "tail_capacitance"} & set(parameters)
-    assert runs <= 16
+    assert runs <= 19
 
 
 def test_thinned_keeps_the_ends_and_drops_close_points():
@@ -361,113 +373,139 @@ def test_gm_sweep_keeps_two_points_whatever_the_rounding():
 
 # MODES
 
-def pwl_points(line):
-    """(index, level) pairs of a B-source line written as v = pwl(v(sweep), x0, y0, ...)."""
-    words = [float(word) for word in line[line.index("v(sweep),") + 9:line.rindex(")")].split(",")]
-    return list(zip(words[0::2], words[1::2]))
+def triangle(up, down, span=42.5e-3, rate=22e3, step=5e-9, vdd=1.2, edge=20e-9):
+    """The hys deck's columns for one code: IN - VREF a triangle of span, OUT a 20 ns edge centred on each trip.
+    A trip beyond the span leaves OUT low."""
+    period = 4 * span / rate
+    rise = (up + span) / rate
+    fall = period / 2 + (span - down) / rate
+    time, overdrive = sample_corners([(0.0, -span), (period / 2, span), (period, -span)], step)
+    corners = [(0.0, 0.0), (rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd),
+               (fall + edge / 2, 0.0), (period, 0.0)]
+    if up > span:
+        corners = [(0.0, 0.0), (period, 0.0)]
+    _, out = sample_corners(corners, step)
+    length = min(len(time), len(out))
+    return {"time": time[:length], "overdrive": overdrive[:length], "v(out)": out[:length]}
 
 
-def level_at(points, position):
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= position <= x1:
-            return y0 if x1 == x0 else y0 + (y1 - y0) * (position - x0) / (x1 - x0)
-    return points[-1][1]
+def test_hysteresis_runs_set_each_code_and_its_triangle():
+    lines = model.hysteresis_runs("model_hys")["RUNS"].splitlines()
+    runs = [lines[index:index + 7] for index, line in enumerate(lines) if line.startswith("alterparam bit1")]
+    assert len(runs) == 3
+    for code, run in zip(("01", "10", "11"), runs):
+        span = float(run[2].split("=")[1])
+        assert run[:2] == [f"alterparam bit1 = {code[0]}", f"alterparam bit0 = {code[1]}"]
+        assert run[3] == "reset"
+        assert 1.25 * model.NOMINAL_WIDTH[code] / 2 < span < model.NOMINAL_WIDTH[code]
+        assert run[4].split() == ["tran", "20n", f"{4 * span / 22e3:.6g}", "0", "5n"]
+        assert run[6] == f"wrdata model_hys_{code}.txt overdrive v(OUT)"
+    only = model.hysteresis_runs("model_hys", ("10",))["RUNS"]
+    assert "bit0 = 0" in only and "bit0 = 1" not in only
+    deck = (model.TEMPLATES / "hys.sp").read_text()
+    assert "@RUNS@" in deck and ".option maxord=1" in deck and "{2*span/rate}" in deck
 
 
-def test_hysteresis_pattern_sweeps_each_code_up_and_down_with_its_own_pins():
-    fields, segments = model.hysteresis_pattern(1.08, spans={"01": 30e-3, "10": 45e-3, "11": 60e-3}, step=0.5e-3)
-    sources = {line.split()[0]: pwl_points(line) for line in fields["SOURCES"].splitlines()}
-    assert [line.split()[1:3] for line in fields["SOURCES"].splitlines()] == [["IN", "VREF"], ["HYS1", "0"], ["HYS0", "0"]]
-    assert [(code, direction) for code, direction, _, _ in segments] == [
-        ("01", "up"), ("01", "down"), ("10", "up"), ("10", "down"), ("11", "up"), ("11", "down")]
-    assert fields["STOP"] == segments[-1][3]
-    for code, direction, first, last in segments:
-        span = {"01": 30e-3, "10": 45e-3, "11": 60e-3}[code]
-        start, stop = (-span, span) if direction == "up" else (span, -span)
-        assert level_at(sources["bin"], first) == pytest.approx(start)
-        assert level_at(sources["bin"], last) == pytest.approx(stop)
-        assert (last - first) * 0.5e-3 == pytest.approx(2 * span)
-        for position in range(first, last + 1):
-            assert level_at(sources["bhys1"], position) == pytest.approx(1.08 * int(code[0]))
-            assert level_at(sources["bhys0"], position) == pytest.approx(1.08 * int(code[1]))
+def test_hysteresis_trips_of_a_known_comparator():
+    up, down = model.hysteresis_trips(triangle(31.3e-3, -27.1e-3), 0.6)
+    assert up == pytest.approx(31.3e-3, abs=1e-6)
+    assert down == pytest.approx(-27.1e-3, abs=1e-6)
+    width, centre = model.hysteresis_width(up, down)
+    assert width == pytest.approx(58.4e-3, abs=2e-6)
+    assert centre == pytest.approx(2.1e-3, abs=1e-6)
 
 
-def hysteresis_columns(trips, vdd=1.2, step=0.2e-3):
-    """The hys deck's columns for a comparator whose trips are {"up_01": V, "down_01": V, ...}."""
-    fields, segments = model.hysteresis_pattern(vdd, step=step)
-    overdrive_points = pwl_points(fields["SOURCES"].splitlines()[0])
-    columns = {"v-sweep": [], "overdrive": [], "v(out)": []}
-    high = False
-    for position in range(fields["STOP"] + 1):
-        overdrive = level_at(overdrive_points, position)
-        code = next((code for code, _, first, last in segments if first <= position <= last), None)
-        if code and overdrive >= trips[f"up_{code}"]:
-            high = True
-        elif code and overdrive <= trips[f"down_{code}"]:
-            high = False
-        columns["v-sweep"].append(float(position))
-        columns["overdrive"].append(overdrive)
-        columns["v(out)"].append(vdd if high else 0.0)
-    return columns, segments
+def test_hysteresis_trips_fail_on_an_inverted_out():
+    columns = triangle(31.3e-3, -27.1e-3)
+    columns["v(out)"] = [1.2 - level for level in columns["v(out)"]]
+    with pytest.raises(MeasureError, match="not either side of the triangle's top"):
+        model.hysteresis_trips(columns, 0.6)
 
 
-TRIPS = {"up_01": 9.03e-3, "down_01": -11.07e-3, "up_10": 19.51e-3, "down_10": -20.49e-3,
-         "up_11": 31.3e-3, "down_11": -27.1e-3}
-
-
-def test_hysteresis_trips_and_widths_of_a_known_comparator():
-    columns, segments = hysteresis_columns(TRIPS)
-    trips = model.hysteresis_trips(columns, segments, 0.6)
-    for name, value in TRIPS.items():
-        assert trips[name] == pytest.approx(value, abs=0.2e-3)
-    widths = model.hysteresis_widths(trips)
-    assert widths["01"][0] == pytest.approx(20.1e-3, abs=0.3e-3)
-    assert widths["11"][0] == pytest.approx(58.4e-3, abs=0.3e-3)
-    assert widths["11"][1] == pytest.approx(2.1e-3, abs=0.2e-3)
-
-
-def test_hysteresis_trips_keep_the_codes_apart():
-    swapped = dict(TRIPS, up_01=TRIPS["up_10"], down_01=TRIPS["down_10"], up_10=TRIPS["up_01"], down_10=TRIPS["down_01"])
-    columns, segments = hysteresis_columns(swapped)
-    widths = model.hysteresis_widths(model.hysteresis_trips(columns, segments, 0.6))
-    assert widths["01"][0] == pytest.approx(40e-3, abs=0.3e-3)
-    assert widths["10"][0] == pytest.approx(20.1e-3, abs=0.3e-3)
+def test_hysteresis_width_fails_without_hysteresis():
+    with pytest.raises(MeasureError, match="no hysteresis"):
+        model.hysteresis_width(-20e-3, 20e-3)
 
 
 def test_hysteresis_trips_fail_when_out_never_moves():
-    columns, segments = hysteresis_columns(dict(TRIPS, up_10=0.1))
-    with pytest.raises(MeasureError, match="code 10: OUT never rises"):
-        model.hysteresis_trips(columns, segments, 0.6)
+    columns = triangle(31.3e-3, -27.1e-3)
+    columns["v(out)"] = [0.0] * len(columns["time"])
+    with pytest.raises(MeasureError, match="rises 0 and falls 0 times"):
+        model.hysteresis_trips(columns, 0.6)
 
 
 def test_hysteresis_trips_fail_on_a_chattering_out():
-    columns, segments = hysteresis_columns(TRIPS)
-    _, _, first, last = segments[0]
-    middle = (first + last) // 2
-    columns["v(out)"][middle - 20:middle - 10] = [1.2] * 10
-    with pytest.raises(MeasureError, match="more than once"):
-        model.hysteresis_trips(columns, segments, 0.6)
+    columns = triangle(31.3e-3, -27.1e-3)
+    middle = len(columns["time"]) // 2
+    columns["v(out)"][middle:middle + 10] = [0.0] * 10
+    with pytest.raises(MeasureError, match="rises 2 and falls 2 times"):
+        model.hysteresis_trips(columns, 0.6)
 
 
-def test_hysteresis_widths_fail_without_hysteresis():
-    with pytest.raises(MeasureError, match="no hysteresis"):
-        model.hysteresis_widths(dict(TRIPS, up_10=-21e-3))
-
-
-def test_hysteresis_reads_the_deck_columns(tmp_path, monkeypatch):
-    columns, _ = hysteresis_columns(TRIPS, vdd=1.32)
-    corner = type("Corner", (), {"name": "fast", "vdd": 1.32, "folder": tmp_path})()
+def hysteresis_deck(tmp_path, trips, vdd=1.2):
+    """A stand-in for simulate that writes the hys deck's file of each code it is asked for."""
+    asked = []
 
     def simulate(corner, template, name, parameters=None, fields=None):
-        assert template == "hys.sp" and "bhys1 HYS1 0" in fields["SOURCES"]
-        write_columns(tmp_path / f"{name}.txt", ["v-sweep", "overdrive", "v(OUT)"],
-                      [columns["v-sweep"], columns["overdrive"], columns["v(out)"]])
+        assert template == "hys.sp"
+        for code in ("01", "10", "11"):
+            if f"wrdata {name}_{code}.txt" in fields["RUNS"]:
+                asked.append(code)
+                columns = triangle(*trips[code], span=model.HYSTERESIS_SPAN[code], vdd=vdd)
+                write_columns(tmp_path / f"{name}_{code}.txt", ["time", "overdrive", "v(OUT)"],
+                              [columns["time"], columns["overdrive"], columns["v(out)"]])
 
+    return simulate, asked
+
+
+TRIPS = {"01": (9.03e-3, -11.07e-3), "10": (19.51e-3, -20.49e-3), "11": (31.3e-3, -27.1e-3)}
+
+
+def test_hysteresis_reads_each_code_from_its_own_file(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"name": "fast", "vdd": 1.32, "folder": tmp_path})()
+    simulate, asked = hysteresis_deck(tmp_path, TRIPS, vdd=1.32)
     monkeypatch.setattr(model, "simulate", simulate)
-    assert model.hysteresis(corner)["10"][0] == pytest.approx(40e-3, abs=0.3e-3)
-    monkeypatch.setattr(model, "simulate", lambda *arguments, **keywords: None)
-    (tmp_path / "transistor_hys.txt").write_text("v-sweep overdrive\n0 1\n1 2\n")
+    widths = model.hysteresis(corner)
+    assert asked == ["01", "10", "11"]
+    for code, (width, centre) in widths.items():
+        assert width == pytest.approx(TRIPS[code][0] - TRIPS[code][1], abs=2e-6)
+        assert centre == pytest.approx(sum(TRIPS[code]) / 2, abs=1e-6)
+    asked.clear()
+    assert set(model.hysteresis(corner, {"gm_nominal": 7e-4}, ("10",))) == {"10"}
+    assert asked == ["10"]
+
+
+def test_hysteresis_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
+    simulate, _ = hysteresis_deck(tmp_path, TRIPS)
+
+    def garbled(*arguments, **keywords):
+        simulate(*arguments, **keywords)
+        path = tmp_path / "transistor_hys_10.txt"
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+
+    def short(*arguments, **keywords):
+        simulate(*arguments, **keywords)
+        (tmp_path / "transistor_hys_01.txt").write_text("time overdrive\n0 1\n1 2\n2 3\n")
+
+    monkeypatch.setattr(model, "simulate", garbled)
+    with pytest.raises(MeasureError, match="transistor_hys_10.txt: line 41 is not numeric"):
+        model.hysteresis(corner)
+    monkeypatch.setattr(model, "simulate", short)
     with pytest.raises(MeasureError, match="no column v\\(out\\)"):
+        model.hysteresis(corner)
+    monkeypatch.setattr(model, "simulate", lambda *arguments, **keywords: None)
+    with pytest.raises(MeasureError, match="transistor_hys_01.txt: no such file"):
+        model.hysteresis(corner)
+
+
+def test_hysteresis_fails_on_a_trip_outside_the_triangle(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
+    simulate, _ = hysteresis_deck(tmp_path, dict(TRIPS, **{"11": (0.1, -27.1e-3)}))
+    monkeypatch.setattr(model, "simulate", simulate)
+    with pytest.raises(MeasureError, match="transistor_hys, code 11: OUT rises 0 and falls 0 times"):
         model.hysteresis(corner)
 
 
@@ -527,31 +565,3 @@ def test_figures_take_the_worse_differential_edge_in_either_order(rise, fall, wo
     result = model.figures(corner, transistor, FITTED, measured, eye_figures, typed={})
     assert result["diff_tpd_error_pct"] == pytest.approx(worst)
     assert result["model_diff_fall_ns"] == pytest.approx(fall * 1e9)
-
-
-def test_hysteresis_runs_a_lost_sweep_again_on_a_moved_grid(tmp_path, monkeypatch):
-    columns, _ = hysteresis_columns(TRIPS)
-    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
-    shifts = []
-
-    def simulate(corner, template, name, parameters=None, fields=None):
-        shifts.append(pwl_points(fields["SOURCES"].splitlines()[0])[0][1] + 30e-3)
-        if len(shifts) == 1:
-            raise MeasureError("transistor_hys: ngspice failed (Timestep too small)")
-        write_columns(tmp_path / f"{name}.txt", ["v-sweep", "overdrive", "v(OUT)"],
-                      [columns["v-sweep"], columns["overdrive"], columns["v(out)"]])
-
-    monkeypatch.setattr(model, "simulate", simulate)
-    assert model.hysteresis(corner)["11"][0] == pytest.approx(58.4e-3, abs=0.3e-3)
-    assert shifts == [pytest.approx(0), pytest.approx(0.1e-3)]
-
-
-def test_hysteresis_fails_when_every_grid_is_lost(tmp_path, monkeypatch):
-    corner = type("Corner", (), {"name": "tt", "vdd": 1.2, "folder": tmp_path})()
-
-    def simulate(*arguments, **keywords):
-        raise MeasureError("transistor_hys: ngspice failed (Timestep too small)")
-
-    monkeypatch.setattr(model, "simulate", simulate)
-    with pytest.raises(MeasureError, match="Timestep too small"):
-        model.hysteresis(corner)

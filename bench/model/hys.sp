@@ -1,34 +1,35 @@
-* sawrx hysteresis width of codes 01, 10 and 11 from DC sweeps of IN up and down
+* sawrx hysteresis width of codes 01, 10 and 11 from slow ramps of IN up and down
 .include @HEADER@
 .include @NETLIST@
 @RECEIVER@
 
+.param span=10m bit1=0 bit0=0
+.param rate=22k $ V/s
 vio VDDIO 0 {vddio}
 vcore VDD 0 {vdd}
 vreference VREF 0 @VREF@
 rinb VREF INB 50
+vin IN VREF pwl(0 {-span} {2*span/rate} {span} {4*span/rate} {-span})
 vpd PD 0 0
 vdiff DIFF 0 0
+vhys1 HYS1 0 {bit1*vdd}
+vhys0 HYS0 0 {bit0*vdd}
 @DUT@
 xcapture Q 0 OUT VDD VDD 0 sg13g2_dfrbpq_1
 
-* SWEEPS
-* One DC sweep of an index runs IN up and down for every code in turn,
-* because each new sweep would start from an operating point of several
-* seconds, and one inside a band may settle on either side. Each trip is a
-* regenerative jump that can outrun the default 50 iterations, and ngspice
-* then falls back to gmin stepping. With 100 that stepping failed at one jump
-* at tt and the sweep was lost, so the count is 500. A sweep lost even so is
-* run again on a grid moved by half a step.
-vsweep sweep 0 0
-@SOURCES@
-.option itl2=500
+* TRIANGLES
+* A DC sweep read code 11 narrower than slow ramps did (43.6 against
+* 52.7 mV at slow, 105 C) and lost points at the trips, so IN - VREF is a
+* slow triangle as in bench/hys.sp. PD is low, so the pins take effect at
+* once, and each code has its own transient from a fresh operating point.
+* Backward Euler and the 5 ns step limit (0.11 mV of input) follow that
+* bench, where gear of order 2 stopped at a trip.
+.option maxord=1
+.save v(IN) v(VREF) v(OUT)
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsweep 0 @STOP@ 1
-let overdrive = v(IN) - v(VREF)
-wrdata @WAVES@ overdrive v(OUT)
+@RUNS@
 .endc
 .end

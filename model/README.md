@@ -40,7 +40,7 @@ The model keeps the receiver's three stages and its bias as internal states.
 
 - DIFF, HYS1 and HYS0 are read as logic levels through a tanh of their distance from VDD/2 (`pd_knee`), and each is multiplied by the PD gate of the bias state. This is how the circuit behaves, because its mode level-ups pass `M and not PD` as a level, not as a latch. While PD is high the model sits in the default mode, and it takes the pins as PD falls. The pins are read continuously while PD is low, which the sequencer never exercises.
 - The pair's second gate is an internal node that follows VREF, or INB while DIFF is high, with the lag `selector_time_constant`. The blend between the two is as smooth as the DIFF level. The circuit opens IN's kick capacitor in the differential mode, and the model does not. A kick gated by the DIFF level (tried from INB) made the model's differential delay run take 489 s at tt against 11 s without it, so the model keeps IN's kick in both modes and `model_diff_tpd` judges it so.
-- The hysteresis moves IN's trip by half the code's width against the output state, `tanh(V(gain) / output_knee)`, which follows OUT as the circuit's side currents do. OUT therefore rises at VREF + offset + H/2 and falls at VREF + offset - H/2, with H one of `hysteresis_01`, `hysteresis_10` and `hysteresis_11`. With code 00 the trip does not move.
+- The hysteresis moves IN's trip by half the code's width against the output state, `tanh(V(gain) / output_knee)`, which follows OUT as the circuit's side currents do. OUT therefore rises at VREF + offset + H/2 and falls at VREF + offset - H/2, with H one of `hysteresis_01`, `hysteresis_10` and `hysteresis_11`. With code 00 the trip does not move. The fit sets `hysteresis_01` and `hysteresis_11` to one half and three halves of `hysteresis_10`, so the width is linear in the code.
 
 ## Parameters
 
@@ -52,7 +52,8 @@ The model keeps the receiver's three stages and its bias as internal states.
 | rise_capacitance, fall_capacitance | 134.6 fF, 142.8 fF | fit, delay at 50 and 500 mV overdrive |
 | rise_time_constant, fall_time_constant | 2.460 ns, 2.503 ns | fit, the same delays |
 | wake_time_constant | 11.19 ns | fit, wake-up time |
-| hysteresis_01, hysteresis_10, hysteresis_11 | 20.8, 40.8, 51.0 mV | fit, each code's width from DC sweeps of IN up and down |
+| hysteresis_10 | 40.43 mV | fit, the width of code 10 from slow ramps of IN up and down |
+| hysteresis_01, hysteresis_11 | 20.22, 60.65 mV | one half and three halves of `hysteresis_10` |
 | selector_time_constant | 170 ps | fixed, the lag of INB's path to the pair's gate, set once at tt, 25 C (below) |
 | tail_current | 156.3 uA | fit, the preamp current with the pair fully switched |
 | common_capacitance | 100 fF | fixed, the extracted pair and its well |
@@ -64,7 +65,7 @@ The model keeps the receiver's three stages and its bias as internal states.
 | gain_knee, gain_overdrive, stage_clamp, edge_knee | 20 mV, 3, 100, 0.05 | fixed |
 | output_knee, output_resistance, pd_knee | 0.1, 1 kohm, 30 mV | fixed, `pd_knee` for the mode pins too |
 
-The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt --at temp=25` on the circuit with both modes (commit 3a35657, 2026-12-26, extracted pair and bias, other blocks as schematics). It is the command to run again whenever the circuit changes.
+The defaults are the tt fit of `signoff sim signoff/sawrx.toml model --corner tt --at temp=25` on the circuit with both modes (commit 3a35657, 2026-12-26, extracted pair and bias, other blocks as schematics). The three hysteresis widths were typed later from the same command on the circuit of commit facec6f, when the fit changed to code 10 alone (2026-12-26). It is the command to run again whenever the circuit changes.
 
 ## Fit
 
@@ -76,10 +77,10 @@ The `model` bench (`python3 -m sawrx_meas.model`) fits the model at its own corn
 - offset from DC sweeps of IN up and down, as in the offset bench, each trip refined on a 2 uV grid
 - wake-up time of one receiver with IN high, as in the wake bench
 - 127 bits of PRBS-7 at 400 Mb/s, 500 mV either side of VREF
-- the hysteresis width of codes 01, 10 and 11 from DC sweeps of IN up and down about VREF = 0.8 V (`bench/model/hys.sp`, INB tied to VREF)
+- the hysteresis width of codes 01, 10 and 11 from slow triangles of IN about VREF = 0.8 V, one transient for each code (`bench/model/hys.sp`, INB tied to VREF through 50 ohm)
 - the delay in the differential mode, IN and INB 50 mV either side of a common mode of 0.8 V with 100 ps edges, INB through its own pad as in `bench/inb_pad.sp`, timed from the crossing of the two pads to OUT at VDD/2 (`bench/model/diff.sp`).
 
-gm and its slope come from a least-squares line, and the offset, the tail current and the three widths are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 500 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
+gm and its slope come from a least-squares line, and the offset and the tail current are taken as measured. Each edge's capacitance and time constant are then solved so that the model's own delays at 50 and 500 mV, with the same fixture, match the transistors' within 0.5 %. The capacitance scales the part of the delay in 1/overdrive and the time constant the fixed part, by secant steps, within 8 model runs. The wake time constant is solved the same way on the wake-up time. The common node, the kick and the cascode are not fitted. A failed simulation or a fit that does not close within its count stops the bench with an error.
 
 The fit spans 50 mV and the 500 mV of the large-swing PRBS. The transistors' fall is 45 to 100 ps longer than their rise at 500 mV, and that difference is most of their large-swing DJ. With the upper point at 200 mV the model's two edges came out about equal there, and with it at 400 mV the model's rise at 600 mV was still 7 to 8 % long at 105 C, where the transistors' rise keeps falling faster than the model's. A fitted kick did not close either, because once the common node is lifted the 400 mV rise hardly moves with the kick, and each refit of the two delays undid the kick's step. The kick is therefore the drawn capacitor, and it must be changed in `sawrx.va` with the circuit.
 
@@ -93,7 +94,7 @@ The fitted model is then judged against the transistors in the same run:
 | `dj_500_difference_ui` | DJ on the same 127 bits of PRBS-7 at 500 mV about VREF, model against transistors | `model_dj_500`, at most 0.02 UI |
 | `offset_difference_mv` | offset from the same DC sweeps of IN as the transistors | `model_offset`, at most 0.5 mV |
 | `gm_difference_pct` | gm at VDDIO 3.0, 3.3 and 3.6 V, worst supply | `model_gm`, at most 2 % |
-| `hys_width_difference_mv` | width of codes 01, 10 and 11 from the same DC sweeps as the transistors, worst code | `model_hys_width`, at most 2 mV |
+| `hys_width_difference_mv` | width of codes 01, 10 and 11 from the same triangles as the transistors, worst code | `model_hys_width`, at most 2 mV |
 | `diff_tpd_error_pct` | differential delay at 50 mV a leg, worse edge | `model_diff_tpd`, at most 15 % |
 | `default_drift_pct` | largest relative difference of the tt fit from the defaults in `sawrx.va`, tt only | `model_defaults`, at most 2 % |
 
@@ -101,7 +102,11 @@ Only 50 and 500 mV are fitted. The 100, 200, 300 and 600 mV delays are only comp
 
 Each corner runs at its own temperature, and the rows other than `model_tpd` and the eye rows also at -40 and 105 C, so the model is fitted and judged at both temperature ends of every corner.
 
-The hysteresis sweeps run IN up and down over 30, 45 and 60 mV either side of VREF for codes 01, 10 and 11, all in one DC sweep of an index. Each new DC sweep of the receiver starts from an operating point that takes several seconds, and one inside a band may settle on either side. IN moves in 0.2 mV steps and OUT jumps at each trip, so each trip is known to within a step, and a model width can differ from the transistors' by up to 0.4 mV from the grid alone. Each sweep must cross VDD/2 exactly once. A DC step onto a trip failed to converge at tt even with gmin stepping (code 11, on two circuits of the modes), so a lost sweep is run again on a grid moved by 0.1 mV, which then ran. The model takes the transistors' widths, so `model_hys_width` judges how its output state moves the trip, and the differential delay is only compared.
+The hysteresis deck ramps IN - VREF as a triangle at 22 mV/us in one transient for each code, with PD low and the mode pins static, so the code takes effect at once and each transient starts from its own operating point. Each trip is read where OUT crosses VDD/2, going up and going down. The triangles reach 17.5, 30 and 42.5 mV either side of VREF for codes 01, 10 and 11, which holds a width 25 % over nominal with 5 mV of offset. As in `bench/hys.sp`, integration is backward Euler (`.option maxord=1`) with a 5 ns step limit, which is 0.11 mV of input. OUT must rise once while IN rises and fall once while it falls, or the bench stops.
+
+An earlier deck stepped IN through every code in one DC sweep of an index. At slow, 105 C it read code 11 as 43.6 mV wide, where the ramps of `bench/hys.sp` read 52.7 mV and separate DC sweeps with itl2=500 read 52.3 mV, and it lost points at the trips.
+
+Only code 10 is fitted. The model's OUT lags the ramp much as the transistors' does (0.7 mV of width on code 10 at tt), so `hysteresis_10` is solved on the model's own triangle of code 10 until it reads the transistors' width within 0.2 %, and is not taken as the measured width. Codes 01 and 11 follow at one half and three halves of it, so `model_hys_width` judges the model at two codes that nothing sets.
 
 `selector_time_constant` lumps the selector switch, the pair's gate and what else lies on INB's path inside the macro. With the 40 ps of the switch alone the model's differential delay ran 8 to 14 % short of the transistors' in runs at tt and slow. It was set once, in runs outside CI at tt, 25 C on the circuit of commit 3a35657, so that the model's differential delay at a common mode of 1.25 V (IN and INB 50 mV either side, mean of both edges) meets the transistors' 1.110 ns: 40, 150, 170 and 300 ps gave 1.012, 1.098, 1.112 and 1.195 ns. The row judges 0.8 V, where nothing is set, and the parameter is not fitted at each corner, to keep the differential deck to one short run.
 
@@ -137,17 +142,19 @@ The model's DJ at 500 mV is lower than the transistors' at every corner, by 0.00
 
 ### Modes
 
-The rows of the modes come from runs outside CI of `signoff sim signoff/sawrx.toml model` on the circuit of commit 3a35657 with this model (2026-12-26). The other corners and temperatures were not run on that circuit.
+The rows of the modes come from runs outside CI of `signoff sim signoff/sawrx.toml model` on the circuit of commit facec6f with the fit of code 10 alone (2026-12-26), at tt 25 C, slow 105 C and fast -40 C. The other corners and temperatures were not run with this fit.
 
-| Figure | tt 25 C | slow 105 C |
-|---|---|---|
-| transistor width of codes 01, 10 and 11, mV | 20.8, 40.8, 51.0 | 18.0, 35.0, 43.6 |
-| hys_width_difference_mv (at most 2) | 0.2 | 0.2 |
-| transistor differential delay, rise / fall, ns | 1.076 / 1.148 | 1.410 / 1.380 |
-| model differential delay, rise / fall, ns | 1.082 / 1.158 | 1.374 / 1.383 |
-| diff_tpd_error_pct (at most 15 %) | 0.87 | 2.54 |
+| Figure | tt 25 C | slow 105 C | fast -40 C |
+|---|---|---|---|
+| transistor width of codes 01, 10 and 11, mV | 21.16, 41.09, 61.10 | 18.22, 35.37, 52.69 | 23.99, 46.39, 68.49 |
+| model width of codes 01, 10 and 11, mV | 20.89, 41.10, 61.31 | 18.09, 35.39, 52.68 | 23.50, 46.40, 69.31 |
+| hysteresis_10, mV | 40.43 | 34.60 | 45.83 |
+| hys_width_difference_mv (at most 2) | 0.27 | 0.13 | 0.82 |
+| transistor differential delay, rise / fall, ns | 1.076 / 1.148 | 1.410 / 1.380 | 0.844 / 0.980 |
+| model differential delay, rise / fall, ns | 1.082 / 1.158 | 1.374 / 1.383 | 0.868 / 0.993 |
+| diff_tpd_error_pct (at most 15 %) | 0.87 | 2.54 | 2.84 |
 
-The width difference is the 0.2 mV grid of the sweeps. The model has one input offset for every code, so it centres each band on the offset of code 00, which the transistors do not do exactly.
+A triangle reads a width above the static one. The model read 41.10 mV on code 10 at tt with a parameter of 40.43 mV, and the transistors read 52.69 mV on code 11 at slow, 105 C against 52.3 mV from DC sweeps with itl2=500. The fit solves code 10 on the model's own triangle, so that lag is common to both. In these runs the worst code is 01 or 11, and the fitted code 10 agrees within 0.02 mV. The model has one input offset for every code, so it centres each band on the offset of code 00, which the transistors do not do exactly (band centres of -1.03 to -1.11 mV at tt against an offset of -0.55 mV).
 
 ## Planted fault
 
