@@ -448,10 +448,11 @@ def wake_timing(rtl, constraints):
 
 # AGREEMENT
 
-def read_agreement(folder, corners):
-    """The four agreement tables with their numbers converted, checked for names and duplicates."""
+def read_tables(folder, headers, corners, unique):
+    """The CSV tables named in headers, with their numbers converted and their words and corners checked, and no
+    point given twice under the key columns of unique."""
     tables = {}
-    for name, header in AGREEMENT.items():
+    for name, header in headers.items():
         path = Path(folder) / f"{name}.csv"
         rows = read_csv(path, header)
         for index, row in enumerate(rows, 2):
@@ -465,10 +466,17 @@ def read_agreement(folder, corners):
                 elif column != "corner":
                     row[column] = number(row[column], where)
         tables[name] = rows
-    for name, keys in (("overdrive", ("corner", "edge", "overdrive_mv")), ("gm", ("corner", "vddio_v"))):
+    for name, keys in unique:
         seen = [tuple(row[key] for key in keys) for row in tables[name]]
         if len(set(seen)) != len(seen):
             raise MeasureError(f"{folder}/{name}.csv: a point is given twice")
+    return tables
+
+
+def read_agreement(folder, corners):
+    """The four agreement tables with their numbers converted, checked for names and duplicates."""
+    tables = read_tables(folder, AGREEMENT, corners,
+                         (("overdrive", ("corner", "edge", "overdrive_mv")), ("gm", ("corner", "vddio_v"))))
     for corner in {row["corner"] for row in tables["wake"]}:
         time = [row["time_ns"] for row in tables["wake"] if row["corner"] == corner]
         if any(later <= earlier for earlier, later in zip(time, time[1:])):
@@ -490,25 +498,8 @@ def read_agreement(folder, corners):
 def read_modes(folder, corners):
     """The tables of the modes' plots with their numbers converted, checked for names, duplicates and order, and the
     cells that the runs under folder/runs simulated from their layout."""
-    tables = {}
-    for name, header in MODES.items():
-        path = Path(folder) / f"{name}.csv"
-        rows = read_csv(path, header)
-        for index, row in enumerate(rows, 2):
-            where = f"{path}: line {index}"
-            if row["corner"] not in corners:
-                raise MeasureError(f"{where}: corner {row['corner']!r} is not one of {corners}")
-            for column in header:
-                if column in WORDS:
-                    if row[column] not in WORDS[column]:
-                        raise MeasureError(f"{where}: {column} {row[column]!r} is not one of {WORDS[column]}")
-                elif column != "corner":
-                    row[column] = number(row[column], where)
-        tables[name] = rows
-    for name, keys in (("hys_trips", ("corner", "code")), ("diff_overdrive", ("corner", "edge", "overdrive_mv"))):
-        seen = [tuple(row[key] for key in keys) for row in tables[name]]
-        if len(set(seen)) != len(seen):
-            raise MeasureError(f"{folder}/{name}.csv: a point is given twice")
+    tables = read_tables(folder, MODES, corners,
+                         (("hys_trips", ("corner", "code")), ("diff_overdrive", ("corner", "edge", "overdrive_mv"))))
     held = {name: sorted({row["corner"] for row in rows}) for name, rows in tables.items()}
     if len({tuple(found) for found in held.values()}) != 1:
         raise MeasureError(f"{folder}: the tables hold different corners ({held})")
