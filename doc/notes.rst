@@ -587,7 +587,7 @@ Verilog-A model and its fit
   fitted to 64.8 fF on the 400 mV rise, and the model's rise grew again above
   300 mV (0.815 against 0.705 ns at 600 mV) while its fall was 9 % long there,
   so tpd_600_error_pct read 15.5 % (model bench, tt, 25 C, extracted pair and
-  bias, run base_tt25). A plain capacitor lifts the node on both edges, but
+  bias, a working run). A plain capacitor lifts the node on both edges, but
   the drawn kick reaches the node only through the tail node and the
   cascode, which pass a rising kick and cut off on a falling one. The refit
   at 50 and 200 mV after the coupling fit also left the 400 mV rise 6.2 %
@@ -613,7 +613,7 @@ Verilog-A model and its fit
   105 C and 7.9 % at fast, 105 C, because the transistors' rise falls by
   70 ps from 400 to 600 mV there and the model's by 20 ps.
   dj_500_difference_ui read 0.0223 UI at tt, 105 C and 0.0192 UI at fast,
-  105 C (model bench, run corners_a). A cascode overdrive of 0.05 V, with or
+  105 C (model bench, a working run). A cascode overdrive of 0.05 V, with or
   without a 100 fF tail node, left the 600 mV rise 7.4 and 7.0 % long and
   the DJ difference at 0.025 and 0.024 UI (model runs on the transistor
   figures of corners_a, tt, 105 C), so the kick's speed is not what limits
@@ -666,13 +666,13 @@ Wake-up sequencer and flow
   floorplan snaps its corners inward to the sites and rows (IFP-0028). The
   core is now drawn from 20 to 126 um and comes out 105.6 um by 102.1 um,
   which the power ring needs. Setup slack moved from 0.988 to 1.014 ns
-  (working flow runs sim_flow4 and sim_flow5).
-- The clean run of the fault check (working run run_faults, logic bench
+  (two working flow runs).
+- The clean run of the fault check (a working run of the logic bench
   at 17:05) counted 83 failures: 80 wrong bits, all OUT high where 0 was
   sent, and RDY early at all 3 wake-ups because OUT never matched 8 bits in
   a row. That run compiled model/sawrx.va between two edits of its fit. With
-  the model as it stood at 17:06 the bench passes again (0 failures, working
-  run sim_logic6), and the sequencer was not changed. The bench
+  the model as it stood at 17:06 the bench passes again (0 failures in a
+  working run), and the sequencer was not changed. The bench
   therefore also flags a receiver model that misses its data.
 - A reset that waits for a clock edge passed both RTL benches. With the
   asynchronous clear taken out of ``reset_sync``, the logic bench gave 0
@@ -685,7 +685,7 @@ Wake-up sequencer and flow
   unknown one into logic.unknown_outputs. The same copy now gives
   failures = 21 and unknown_outputs = 1 (the power-up reset, with PD still
   unknown 1 ps after rst_n falls), and misses logic_bench and logic_reset
-  (run sim_tree_syncrelease, RTL and the receiver model at tt).
+  (a working run, RTL and the receiver model at tt).
 - A missing request synchroniser passed the logic bench, with 0 failures in
   180 bits (review run mutants/nosync), because the bench accepted either
   level of PD for 3 cycles after a request edge. The bench now checks at
@@ -700,7 +700,7 @@ Wake-up sequencer and flow
   elaboration with an error when WAKE_CYCLES times CLOCK_PERIOD_PS lies
   outside 25.4 to 100 ns. Icarus refuses 8, 10 and 41 cycles and a 5000 ps
   period with 32 cycles, and takes 11, 40 and 20 cycles at 5000 ps (pytest
-  in tests/test_logic.py). Yosys stops on 8 as well (run elab). With 0,
+  in tests/test_logic.py). Yosys stops on 8 as well (a working run). With 0,
   Icarus prints the bound's error and then still aborts on its own cast
   assertion.
 - The logic bench's test of RDY rising before OUT settles used WAKE_CYCLES
@@ -710,9 +710,9 @@ Wake-up sequencer and flow
 - After the new bound, the planted fault_logic patch applied with an offset
   of 5 lines. Its hunk header now matches, ``patch -p1 --dry-run`` applies it
   cleanly in a copy, and the logic bench still gives failures = 3 and
-  wake_ns = 77.5 on it (run sim_tree_fault).
+  wake_ns = 77.5 on it (a working run).
 - The routed sequencer is unchanged by the bound (43 cells after synthesis,
-  as in run sim_flow6). Setup slack is 1.014 ns, hold slack 0.0733 ns, with
+  as in a working run). Setup slack is 1.014 ns, hold slack 0.0733 ns, with
   0 routing violations and 0 gate-level unknown outputs, and the gate-level
   reset test gives reset_failures = 0 in 22 resets (run flow, routed
   netlist).
