@@ -602,7 +602,7 @@ Verilog-A model and its fit
   is now the drawn 100 fF and is not fitted. A cascode overdrive of 0.1 V,
   as the cascodes run near weak inversion, passes the kick on within about
   0.1 ns and brought the 600 mV rise from 8.2 % to 2.8 % long (model runs on
-  the transistor figures of base_tt25, tt, 25 C).
+  the transistor figures of that run, tt, 25 C).
 - Fitted at 50 and 200 mV, the model then held every delay within 8.2 %,
   but dj_500_difference_ui read 0.0215 UI (model 0.0026 against 0.0240 UI).
   The transistors' fall is about 45 ps longer than their rise at 500 mV,
@@ -616,7 +616,7 @@ Verilog-A model and its fit
   105 C (model bench, a working run). A cascode overdrive of 0.05 V, with or
   without a 100 fF tail node, left the 600 mV rise 7.4 and 7.0 % long and
   the DJ difference at 0.025 and 0.024 UI (model runs on the transistor
-  figures of corners_a, tt, 105 C), so the kick's speed is not what limits
+  figures of that run, tt, 105 C), so the kick's speed is not what limits
   the model there. The fit now takes 50 and 500 mV, which gave 0.0114 UI
   and the 600 mV rise 4.1 % long in the same runs.
 - The model bench stopped at slow, 105 C with no figure, because the model's
@@ -692,8 +692,8 @@ Wake-up sequencer and flow
   each of the 4 request edges that move PD that PD has kept its level at the
   first clock edge after it and has changed by the third, and fails if it
   checked any other number of edges. With ``request = wake_req`` it gives
-  failures = 4 (all 4 at the first clock edge) and misses logic_bench (run
-  sim_tree_nosync).
+  failures = 4 (all 4 at the first clock edge) and misses logic_bench (a
+  working run).
 - WAKE_CYCLES was not bounded at elaboration. With 8, Icarus built a
   sequencer whose RDY rose 20 ns after PD fell (review run props). The RTL
   now has a CLOCK_PERIOD_PS parameter (2500, the SDC's clk_period) and stops
