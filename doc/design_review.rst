@@ -622,8 +622,8 @@ checked with the runs named in the last column.
      - The row stays at ±100 mV about VREF, as the mode is specified. The
        feedback is taken from OUT through one minimum inverter, so OUT
        carries about 0.4 fF more, and the small pairs' drains are on the
-       low-impedance mirror node. Code 11 reads 1.426 ns there on the
-       schematic of the new blocks.
+       low-impedance mirror node. hys_tpd reads 1.429 ns there in the
+       clean-clone CI run of 97e7cae (extracted core).
      - project row hys_tpd
    * - D3
      - A 300 ohm VREF switch let the gate kick by 13.0 mV on a rising edge,
@@ -631,16 +631,18 @@ checked with the runs named in the last column.
      - medium
      - The VREF switch is 80 um NMOS and 80 um PMOS, and vrefkick reads the
        pair's gate behind the switch. The gate kick for a ±200 mV edge is
-       4.45 mV at fast, VREF 1.25 V (3.24 mV before, at VREF_HOLD).
+       4.19 mV at fast, VREF 1.25 V in the CI run of 97e7cae (3.24 mV before, at
+       VREF_HOLD).
      - row vref_kick_gate, now on the gate
    * - D4
      - The plan's new drains put about 3 fF more on PRE, past the wiring
        budget of the drawn macro, and the mirror node had no budget.
      - medium
      - No new device sits on PRE. The small pairs' drains and the NMOS take
-       device load the mirror node. Code 00 reads 1.285 ns at slow, 105 C,
-       VREF 0.8 V against 1.276 ns before, of which about 6 ps is the VREF
-       switch and 3 ps the mirror node.
+       device load the mirror node. tpd reads 1.287 ns at slow, 105 C,
+       VREF 0.8 V in the CI run of 97e7cae against 1.276 ns before, of
+       which about 6 ps is the VREF switch and 3 ps the mirror node (scratch
+       copies of the tpd deck).
      - row tpd; the budget of the drawn macro is set again when the macro
        is drawn
    * - D5
