@@ -781,6 +781,13 @@ blocks as schematics, in scratch copies of the offset, tpd and pdcurrent decks
   1.410 ns there and the DCD at ±500 mV a leg 1.36 % at slow, -40 C. The
   single-ended swing_dcd moved from 2.39 / 3.99 / 4.92 % UI (slow, typical,
   fast, worst of each) to 4.58 / 2.31 / 3.78 %.
+- The CI run of 97e7cae read gm_supply 2.54 % at fast, 105 C, against 1.20 %
+  before the modes. The gm bench tied the preamp's HA and HB to 0 V, and the
+  small pairs' mirror-side devices then conducted from the mirror node, whose
+  gate-drive they see from their drain. In the receiver those gates sit at
+  the taps (0.47 and 0.80 V at fast, 105 C), where the same devices carry
+  12 pA. The gm decks now tie HA and HB to VDD, and gm_supply reads 1.20 %
+  at fast again (the gm bench at fast alone, after that run).
 - DC sweeps of a code with hysteresis stopped with "timestep too small" at
   one sweep point, where the trip jumps. Raising the DC iteration limit let
   every sweep finish: 500 in the width runs, 1000 in the transfer curves of

@@ -14,7 +14,9 @@ vpd PD 0 0
 xlevel PD PDH PDHB VDDIO_LEVEL VDD 0 sawrx_pdlvl
 xbias PDH PDHB BP BPC BN BNC VDDIO_BIAS BIAS_SRC2 VDDIO_BIAS 0 sawrx_bias
 xbias_well BIAS_SRC2 0 ddnwpsub w=4.36u l=47.96u
-xdut IN VREF PRE BP BPC PDH PDHB VDDIO_PREAMP 0 VREF BN 0 0 VDDIO_PREAMP VDDIO_PREAMP 0 VDDIO_PREAMP sawrx_preamp
+* The hysteresis pairs' gates sit at VDD, above the mirror node, so the pairs
+* stay off. At 0 V they conducted from the mirror node at fast, 105 C.
+xdut IN VREF PRE BP BPC PDH PDHB VDDIO_PREAMP 0 VREF BN VDD VDD VDDIO_PREAMP VDDIO_PREAMP 0 VDDIO_PREAMP sawrx_preamp
 
 vin IN 0 1.25
 vref VREF 0 1.25
