@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import eye, fit
 from .prbs import pwl_line
-from .waves import MeasureError, crossings, fail, read_columns, report, run_folder, supply_volts, value_at
+from .waves import MeasureError, write_table, crossings, fail, read_columns, report, run_folder, supply_volts, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "bench" / "model"
@@ -542,13 +542,6 @@ def figures(corner, transistor, parameters, model, model_eye, typed=None):
 
 
 # AGREEMENT TABLES
-
-def write_table(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        writer.writerows(rows)
-
 
 def agreement(corner, transistor, parameters, model, prbs_waves, model_eye):
     """The tables of the datasheet's plots for this corner, in its run folder."""

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from .waves import MeasureError, crossings, fail, read_columns, report, run_folder, supply_volts
+from .waves import MeasureError, write_table, crossings, fail, read_columns, report, run_folder, supply_volts
 
 CODES = ("00", "01", "10", "11")
 DIRECTIONS = ("up", "down")
@@ -28,13 +28,6 @@ def corner_name(environment=os.environ):
     if not name:
         raise MeasureError("SIGNOFF_CORNER is not set")
     return name
-
-
-def write_table(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        writer.writerows(rows)
 
 
 # HYSTERESIS

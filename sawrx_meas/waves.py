@@ -1,5 +1,6 @@
 """Reading ngspice wrdata files and finding threshold crossings."""
 
+import csv
 import math
 import os
 import sys
@@ -129,3 +130,11 @@ def read_raw(path):
     if not points or not all(map(math.isfinite, table)):
         raise MeasureError(f"{path}: empty, or holds a value that is not finite")
     return {name: table[column::count] for column, name in enumerate(names)}
+
+
+def write_table(path, header, rows):
+    """A CSV file with one header line and the rows under it."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
