@@ -788,6 +788,17 @@ blocks as schematics, in scratch copies of the offset, tpd and pdcurrent decks
   the taps (0.47 and 0.80 V at fast, 105 C), where the same devices carry
   12 pA. The gm decks now tie HA and HB to VDD, and gm_supply reads 1.20 %
   at fast again (the gm bench at fast alone, after that run).
+- In the CI run of 97e7cae the planted fault fault_circuit_model (the
+  shifter's load drawn 1.3 um long) was not judged caught: at slow its model
+  bench stopped, because the offset deck's DC sweep of the faulty receiver
+  stopped with "timestep too small" at 0.27 mV, at the bias well diode, and
+  that run gave no value. At tt and fast the fault raised model_eye_dj to
+  0.353 and 0.288 UI against the bound of 0.1. Three attempts on the
+  faulty receiver's offset deck at slow, each a copy of the deck that run
+  wrote, stopped at the same point: the DC iteration limit at 1000, a
+  1e12 ohm shunt on every node, and 100 gmin and source steps. The item
+  stands in signoff/pending. The same deck runs at every corner on the
+  receiver without the fault.
 - DC sweeps of a code with hysteresis stopped with "timestep too small" at
   one sweep point, where the trip jumps. Raising the DC iteration limit let
   every sweep finish: 500 in the width runs, 1000 in the transfer curves of
