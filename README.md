@@ -82,7 +82,7 @@ The figures come from one `.ci/run` on a clean clone of commit 97e7cae with an e
 | model_tpd | at most 15 % | 5.78 % | fast | model against extracted core |
 | flow_setup | at least 0 ns | 0.775 ns | slow and fast Liberty, 5 % derate | routed sequencer |
 
-Every row of `signoff/sawrx.toml` is met (81 of 81), and the two drawn cells' own configurations end in SIGNOFF PASS. The hysteresis widths run from 18.2 / 35.4 / 52.7 mV (slow, 105 C) to 24.0 / 46.4 / 68.5 mV (fast, -40 C) for codes 01 / 10 / 11, and code 00 stays within 0.08 mV of no hysteresis. The narrowest margins are hys_tpd and diff_tpd, 71 and 90 ps under the limit at slow, 105 C. `doc/results.rst` has the layout, the delay by stage, the margins found outside CI, the planted faults and the run times, and `doc/modes.rst` the design of the two modes.
+Every row of `signoff/sawrx.toml` is met (81 of 81), and the two drawn cells' own configurations end in SIGNOFF PASS. The main configuration ended SIGNOFF FAIL in that run, because the planted fault fault_circuit_model gave no value at slow: with the faulty shifter the model bench's offset DC sweep stopped there (at tt and fast the fault was caught, model_eye_dj 0.353 and 0.288 UI). That item now stands in `signoff/pending`, so the configuration ends SIGNOFF OPEN, and the whole `.ci/run` took 75 minutes (4515 s), far over the 30 minutes it aims at. The hysteresis widths run from 18.2 / 35.4 / 52.7 mV (slow, 105 C) to 24.0 / 46.4 / 68.5 mV (fast, -40 C) for codes 01 / 10 / 11, and code 00 stays within 0.08 mV of no hysteresis. The narrowest margins are hys_tpd and diff_tpd, 71 and 90 ps under the limit at slow, 105 C. `doc/results.rst` has the layout, the delay by stage, the margins found outside CI, the planted faults and the run times, and `doc/modes.rst` the design of the two modes.
 
 ## Commands
 
